@@ -1,0 +1,335 @@
+set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir .. tech template.tcl]
+source [file join $layout_dir netlist.tcl]
+source [file join $layout_dir rows.tcl]
+
+namespace eval cell {
+    variable name
+    variable netlist
+    variable width
+    variable offset
+    variable columns {}
+    variable cuts {}
+    variable pins {}
+
+    # KIT RULES
+    variable wire        0.16      ;# M1.a
+    variable endcap      0.05      ;# M1.c1
+    variable poly_pad    0.30      ;# Cnt.a with Cnt.d on both sides
+    variable gate_cut    0.16      ;# Cnt.a
+}
+
+# Rounds to the 5 nm grid of the kit.
+proc cell::grid {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc cell::rect {layer x0 y0 x1 y1} {
+    set x0 [cell::grid $x0]
+    set y0 [cell::grid $y0]
+    set x1 [cell::grid $x1]
+    set y1 [cell::grid $y1]
+    if {$x1 < $x0} { lassign [list $x1 $x0] x0 x1 }
+    if {$y1 < $y0} { lassign [list $y1 $y0] y0 y1 }
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# STEP 1: new cell, sized from its schematic netlist. BUILD moves every file
+# into another folder, so that parallel runs never share one.
+proc cell::start {cellname sites shift} {
+    variable build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+    variable name $cellname
+    variable netlist [netlist::read $build/schematic/$cellname.spice $cellname]
+    variable width [expr {$sites * $template::site_width}]
+    variable offset $shift
+    variable columns {}
+    variable cuts {}
+    variable pins {}
+    drc off
+    snap internal
+    load $cellname -silent
+    select top cell
+    erase *
+}
+
+# STEP 2: transistor rows and their diffusion straps. A net cut in both rows of
+# one column is strapped across the gap unless it is listed as apart.
+proc cell::rows {nrow prow {apart {}}} {
+    variable netlist
+    variable offset
+    variable columns
+    variable cuts
+    variable wire
+    variable endcap
+
+    set columns [rows::columns $nrow $prow [dict get $netlist devices] \
+        [dict get $netlist ports]]
+    set shapes [rows::shapes $columns]
+
+    # Diffusion and poly first, cuts over them
+    foreach pass {{ndiff pdiff poly} {ndc pdc}} {
+        foreach shape $shapes {
+            lassign $shape layer net x0 y0 x1 y1
+            if {$layer ni $pass} continue
+            cell::rect $layer [expr {$x0 + $offset}] $y0 [expr {$x1 + $offset}] $y1
+            if {$layer in {ndc pdc}} {
+                lappend cuts [list [expr {$x0 + $offset}] $y0 [expr {$x1 + $offset}] $y1]
+            }
+        }
+    }
+
+    # Straps: each cut column gets Metal1 with an end cap past its cuts, and
+    # rails are reached straight down or up.
+    set half [expr {$wire / 2.0}]
+    foreach column $columns {
+        if {[dict get $column kind] ne "diffusion"} continue
+        if {![dict exists $column cut_x]} continue
+        set cx [expr {[dict get $column cut_x] + $offset}]
+        set ends {}
+        foreach side {n p} {
+            set item [dict get $column $side]
+            if {![dict get $item contacted]} {
+                dict set ends $side {}
+                continue
+            }
+            lassign [rows::span $side [dict get $item height]] y0 y1
+            set y0 [expr {$y0 + $rows::cut_enclosure - $endcap}]
+            set y1 [expr {$y1 - $rows::cut_enclosure + $endcap}]
+            if {$side eq "n" && [dict get $item net] eq "VSS"} {
+                set y0 0.0
+            }
+            if {$side eq "p" && [dict get $item net] eq "VDD"} {
+                set y1 $template::height
+            }
+            cell::rect metal1 [expr {$cx - $half}] $y0 [expr {$cx + $half}] $y1
+            dict set ends $side [list $y0 $y1]
+        }
+        set n [dict get $column n]
+        set p [dict get $column p]
+        if {[dict get $n contacted] && [dict get $p contacted]
+                && [dict get $n net] eq [dict get $p net]
+                && [dict get $n net] ni $apart} {
+            cell::rect metal1 [expr {$cx - $half}] [lindex [dict get $ends n] 1] \
+                [expr {$cx + $half}] [lindex [dict get $ends p] 0]
+        }
+    }
+}
+
+# X of a column's cut (c3) or gate centre (g5), of an access column (k2), any
+# of them with an offset in microns (g7-0.145), or plain microns
+proc cell::x {spec} {
+    variable columns
+    variable offset
+    if {[string is double -strict $spec]} {
+        return $spec
+    }
+    if {![regexp {^([cgk])(\d+)([-+][0-9.]+)?$} $spec -> kind index shift]} {
+        error "cell: bad x '$spec'"
+    }
+    if {$shift eq ""} {
+        set shift 0
+    }
+    switch $kind {
+        k { set x [template::column_x $index] }
+        c { set x [expr {[dict get [lindex $columns $index] cut_x] + $offset}] }
+        g { set x [expr {[dict get [lindex $columns $index] centre] + $offset}] }
+    }
+    return [expr {$x + $shift}]
+}
+
+# Y of a Metal1 track (t4) or microns
+proc cell::y {spec} {
+    if {[regexp {^t(\d+)$} $spec -> j]} {
+        return [template::track_y $j]
+    }
+    if {[string is double -strict $spec]} {
+        return $spec
+    }
+    error "cell: bad y '$spec'"
+}
+
+# STEP 3: gate contact on the poly of gate column i, at track j. The cut can sit
+# beside the gate at x, joined by a poly bar as tall as its pad.
+proc cell::gate {i track {at ""}} {
+    variable columns
+    variable cuts
+    variable poly_pad
+    variable gate_cut
+    variable endcap
+
+    set column [lindex $columns $i]
+    if {[dict get $column kind] ne "gate"} {
+        error "cell: column $i is not a gate"
+    }
+    set centre [cell::x g$i]
+    set x [expr {$at eq "" ? $centre : [cell::x $at]}]
+    set y [cell::y t$track]
+    set half [expr {$poly_pad / 2.0}]
+    cell::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    if {abs($x - $centre) > 1e-9} {
+        cell::rect poly $x [expr {$y - $half}] $centre [expr {$y + $half}]
+    }
+    set half [expr {$gate_cut / 2.0}]
+    cell::rect metal1 [expr {$x - $half}] [expr {$y - $half - $endcap}] \
+        [expr {$x + $half}] [expr {$y + $half + $endcap}]
+    cell::rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    lappend cuts [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# STEP 4: Metal1 path through points {x y x y ...}, each leg straight
+proc cell::wire {points} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    set xs {}
+    set ys {}
+    foreach {x y} $points {
+        lappend xs [cell::x $x]
+        lappend ys [cell::y $y]
+    }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x0 [lindex $xs [expr {$i - 1}]]
+        set y0 [lindex $ys [expr {$i - 1}]]
+        set x1 [lindex $xs $i]
+        set y1 [lindex $ys $i]
+        if {abs($x0 - $x1) > 1e-9 && abs($y0 - $y1) > 1e-9} {
+            error "cell: wire leg ($x0 $y0) to ($x1 $y1) is not straight"
+        }
+        cell::rect metal1 [expr {[rows::least $x0 $x1] - $half}] [expr {[rows::least $y0 $y1] - $half}] \
+            [expr {[rows::greatest $x0 $x1] + $half}] [expr {[rows::greatest $y0 $y1] + $half}]
+    }
+}
+
+# STEP 5: signal pin on an access point (column k, track j). A pad meets M1.d
+# on its own; the bare Via1 landing serves where the pin joins a wider wire.
+proc cell::pin {net k track class {size pad}} {
+    variable pins
+    variable netlist
+    if {$size eq "pad"} {
+        set pad_width 0.32
+        set pad_height 0.30
+    } elseif {$size eq "landing"} {
+        set pad_width $template::access_x
+        set pad_height $template::access_y
+    } else {
+        error "cell: pin size is pad or landing, not '$size'"
+    }
+    if {$net ni [dict get $netlist ports]} {
+        error "cell: $net is not a port of the schematic"
+    }
+    if {$track < 2 || $track > $template::m1_tracks - 3} {
+        error "cell: track $track is taken by a rail"
+    }
+    set x [template::column_x $k]
+    set y [template::track_y $track]
+    if {$x - $pad_width / 2.0 < 0 || $x + $pad_width / 2.0 > [set cell::width]} {
+        error "cell: pin $net at column $k leaves the cell"
+    }
+    cell::rect metal1 [expr {$x - $pad_width / 2.0}] [expr {$y - $pad_height / 2.0}] \
+        [expr {$x + $pad_width / 2.0}] [expr {$y + $pad_height / 2.0}]
+    dict set pins $net [list [cell::label_point $x $y $pad_width] $class signal]
+}
+
+# A label over a cut moves onto the contact type, so it goes on bare Metal1.
+proc cell::label_point {x y pad_width} {
+    variable cuts
+    foreach dx [list 0.0 [expr {$pad_width / 2.0 - 0.03}] [expr {0.03 - $pad_width / 2.0}]] {
+        set px [expr {$x + $dx}]
+        set clear 1
+        foreach cut $cuts {
+            lassign $cut x0 y0 x1 y1
+            if {$px > $x0 - 0.02 && $px < $x1 + 0.02 && $y > $y0 - 0.02 && $y < $y1 + 0.02} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            return [list $px $y]
+        }
+    }
+    error "cell: no bare Metal1 for a label at ($x $y)"
+}
+
+# Substrate and well ties under the rails, across the whole cell. Each cut sits
+# in the middle of its site, because the rows above and below share these ties
+# at any offset in sites and cuts that overlap would merge into a bar.
+proc cell::ties {} {
+    variable width
+    variable cuts
+    set tie [expr {$rows::cut_height / 2.0}]
+    set half [expr {$rows::cut / 2.0}]
+    foreach {diffusion contact y} [list psd psc 0.0 nsd nsc $template::height] {
+        cell::rect $diffusion 0 [expr {$y - $tie}] $width [expr {$y + $tie}]
+        for {set k 0} {$k < [template::sites $width]} {incr k} {
+            set x [expr {[template::column_x $k] + $template::site_width / 2.0}]
+            cell::rect $contact [expr {$x - $half}] [expr {$y - $half}] \
+                [expr {$x + $half}] [expr {$y + $half}]
+            lappend cuts [list [expr {$x - $half}] [expr {$y - $half}] \
+                [expr {$x + $half}] [expr {$y + $half}]]
+        }
+    }
+}
+
+# STEP 6: rails, well, implant, ports and the files
+proc cell::finish {} {
+    variable build
+    variable name
+    variable width
+    variable pins
+    variable netlist
+
+    set half [expr {$template::rail_width / 2.0}]
+    set top $template::height
+    cell::rect metal1 0 [expr {-$half}] $width $half
+    cell::rect metal1 0 [expr {$top - $half}] $width [expr {$top + $half}]
+    set label_x [expr {$template::active_keepout / 2.0}]
+    dict set pins VSS [list [list $label_x 0.0] inout ground]
+    dict set pins VDD [list [list $label_x $top] inout power]
+
+    cell::rect nwell [expr {-$template::nwell_side}] $template::nwell_y \
+        [expr {$width + $template::nwell_side}] [expr {$top + $template::nwell_top}]
+
+    set ports [dict get $netlist ports]
+    foreach net [dict keys $pins] {
+        if {$net ni $ports} {
+            error "cell: pin $net is not a port of the schematic"
+        }
+    }
+    set index 0
+    foreach net $ports {
+        if {![dict exists $pins $net]} {
+            error "cell: port $net has no pin"
+        }
+        lassign [dict get $pins $net] point class use
+        lassign $point x y
+        box values [cell::grid $x] [cell::grid $y] [cell::grid $x] [cell::grid $y]
+        label $net c metal1
+        port make [incr index]
+        port class $class
+        port use $use
+    }
+
+    property FIXED_BBOX "0 0 $width $top"
+    property MASKHINTS_PSD [format "%.3f %.3f %.3f %.3f" \
+        [expr {-$template::psd_side}] $template::psd_y0 \
+        [expr {$width + $template::psd_side}] $template::psd_y1]
+    property LEFclass CORE
+    property LEFsite $template::site
+    property LEFsymmetry "X Y"
+
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "cell: $name Magic DRC pre-check: $count"
+    drc off
+
+    # Magic renames a cell saved under a path, so the .mag is written last.
+    file mkdir $build/mag $build/gds $build/views/lef
+    gds write $build/gds/$name.gds
+    lef write $build/views/lef/$name -toplayer
+    set here [pwd]
+    cd $build/mag
+    save $name
+    cd $here
+}
