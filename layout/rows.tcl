@@ -37,7 +37,7 @@ proc rows::columns {nrow prow devices ports} {
             lappend used $name
             set device [dict get $devices $name]
             if {[dict get $device type] ne $type} {
-                error "rows: $name is not an $type device"
+                error "rows: $name is not a [string toupper $type]MOS device"
             }
             if {[dict get $device ng] != 1} {
                 error "rows: $name has [dict get $device ng] fingers, which rows do not draw"
@@ -246,10 +246,12 @@ proc rows::check_span {shapes} {
     foreach shape $shapes {
         lassign $shape layer net x0 y0 x1 y1
         if {$layer eq "ndiff" && $y1 > $template::nactive_y1 + 1e-9} {
-            error "rows: N diffusion reaches $y1, above the template's [set template::nactive_y1]"
+            error [format "rows: N diffusion reaches %.3f, above the template's %.3f" \
+                $y1 $template::nactive_y1]
         }
         if {$layer eq "pdiff" && $y0 < $template::pactive_y0 - 1e-9} {
-            error "rows: P diffusion reaches $y0, below the template's [set template::pactive_y0]"
+            error [format "rows: P diffusion reaches %.3f, below the template's %.3f" \
+                $y0 $template::pactive_y0]
         }
     }
 }
