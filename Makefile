@@ -53,7 +53,7 @@ test:
 signoff: all
 	@mkdir -p build/log
 	signoff run signoff/birch.toml | tee build/signoff-birch.txt; \
-	  tail -n 1 build/signoff-birch.txt | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	  tail -n 1 build/signoff-birch.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # Each stage is timed into build/stages.txt, which CI prints.
 STAGE = start=$$(date +%s); $(2); status=$$?; \
