@@ -65,7 +65,7 @@ is the case. Every such part is listed in the pending list under a plan key (the
      - Sign-off keys are used only for items that fail. Unbuilt parts and missed stretch targets
        get rows under our own ``plan:`` key, which ``signoff`` prints and leaves alone (the plan,
        Open items).
-     - CI prints the pending list in every run, and its plan rows are reviewed there.
+     - CI prints the pending list, plan rows included, in every run.
    * - 6
      - The keeper-cut patch breaks LVS, after which ``signoff`` probes only nets labelled in the top
        cell. ``v(xdut.dt)`` is then unknown and ngspice stops, and an error does not count as a
