@@ -22,7 +22,7 @@ schematics: $(CELLS:%=build/schematic/%.spice)
 build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@mkdir -p $(@D) build/log $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory' \
+	  --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $*.spice $< > build/log/$*.xschem.log 2>&1
 	grep -q '^\.subckt $* ' $@
 

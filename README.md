@@ -63,4 +63,16 @@ sites.
 - Our own tests are in `tests/` (`tclsh tests/run.tcl`). A case that fails is listed with its
   reason in `tests/misses.txt` and does not fail CI.
 
+Some of the PDK's rules shaped the template and the procedures beyond what the plan expected:
+
+- Rows above and below share the ties under each rail at any offset in sites. Tie cuts that
+  overlap merge into one cut that the deck reads as a ContBar (CntB.a1, CntB.b2), so TAP puts one
+  cut in the middle of every site.
+- Magic grows pSD 0.03 um round a substrate tie, which left a 0.18 um gap between two TAP cells
+  (pSD.b). The ties therefore run across the whole cell and merge with the next TAP.
+- A keeper gate narrower than the diffusion beside it needs that diffusion stepped down 0.07 um
+  from the poly (Gat.d), so a cut next to a narrower gate sits 0.14 um from it instead of 0.11.
+- The stretch area rows read a cell's drawn bounding box, NWell overhang included (10.77 um2 for
+  INV_X1), while the kit's figures are cell boundaries.
+
 The plan's review, with the test or run that covers each finding, is in `doc/design_review.rst`.
