@@ -106,5 +106,5 @@ is the case. Every such part is listed in the pending list under a plan key (the
      - High
      - d is measured from the 50 % crossing of Y to the fall of A. The library rows are judged over
        d ≥ 0, and a negative d is used only to bracket the search for the naive form.
-     - The environment-delay benches, which are not built yet. Until they are, the rule stands in
-       their plan rows of the pending list (cel2_ss_env and cel2_maj_env).
+     - The environment-delay benches, which are not built yet. The rule is written in Benches not
+       built yet (Environment delay), and each bench has a plan row in the pending list.

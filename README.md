@@ -75,4 +75,6 @@ Some of the PDK's rules shaped the template and the procedures beyond what the p
 - The stretch area rows read a cell's drawn bounding box, NWell overhang included (10.77 um2 for
   INV_X1), while the kit's figures are cell boundaries.
 
-The plan's review, with the test or run that covers each finding, is in `doc/design_review.rst`.
+The design review of the plan, with the test or run that covers each finding, is kept in `doc/`
+under the title Design review, beside Benches not built yet, which holds the measurement rules of
+planned benches.
