@@ -35,10 +35,9 @@ proc cell::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# STEP 1: new cell, sized from its schematic netlist. BUILD moves every file
-# into another folder, so that parallel runs never share one.
+# STEP 1: new cell, sized from its schematic netlist
 proc cell::start {cellname sites shift} {
-    variable build [expr {[info exists ::env(BUILD)] ? $::env(BUILD) : "build"}]
+    variable build build
     variable name $cellname
     variable netlist [netlist::read $build/schematic/$cellname.spice $cellname]
     variable width [expr {$sites * $template::site_width}]

@@ -173,11 +173,9 @@ proc rows::diffusion_column {nrow prow i devices ports count} {
 proc rows::shapes {columns} {
     variable cut
     variable cut_enclosure
-    variable gate_endcap
     variable gate_to_active
 
     set shapes {}
-    set base [dict create n $template::nactive_y0 p $template::pactive_y1]
     set last [expr {[llength $columns] - 1}]
     for {set i 0} {$i <= $last} {incr i} {
         set column [lindex $columns $i]
