@@ -1,0 +1,109 @@
+namespace eval cells {
+
+    # INDEX
+    # Slews are 20-80 % times in ns and loads are in pF. Both grids are denser at
+    # the small end, where delay and slew bend sharply.
+    variable slews {0.02 0.05 0.1 0.2 0.45 1.0 2.5}
+    variable loads {0.001 0.004 0.012 0.03 0.07 0.15 0.3}
+
+    # Verilog delays and datasheet figures are read at this index point.
+    variable stated {slew 0.1 load 0.012}
+
+    # CORNERS
+    variable corners {
+        typ_1p20V_25C   {process tt vdd 1.2  temp 25}
+        slow_1p08V_125C {process ss vdd 1.08 temp 125}
+    }
+
+    # CELLS
+    # A run starts from the levels in start, where every state-holding cell has
+    # all inputs equal, moves the inputs in set with sharp edges, then ramps the
+    # pin of the arc. A state is held for leakage. Hidden entries are input
+    # edges that leave the output where it is.
+    variable cells {
+        INV_X1 {
+            ports {A Y VDD VSS}
+            inputs {A}
+            output Y
+            function "!A"
+            arcs {
+                {pin A edge rise out fall when "" start {A 0} set {}}
+                {pin A edge fall out rise when "" start {A 1} set {}}
+            }
+            states {
+                {when "!A&Y" start {A 0} set {}}
+                {when "A&!Y" start {A 1} set {}}
+            }
+            hidden {}
+        }
+        TAP {
+            ports {VDD VSS}
+            inputs {}
+            footprint tap
+        }
+        CEL2_SS_X1 {
+            ports {A B Y VDD VSS}
+            inputs {A B}
+            output Y
+            node IQ
+            table {
+                {L L - L}
+                {H H - H}
+                {L H - N}
+                {H L - N}
+            }
+            arcs {
+                {pin A edge rise out rise when "B" start {A 0 B 0} set {B 1}}
+                {pin A edge fall out fall when "!B" start {A 1 B 1} set {B 0}}
+                {pin B edge rise out rise when "A" start {A 0 B 0} set {A 1}}
+                {pin B edge fall out fall when "!A" start {A 1 B 1} set {A 0}}
+            }
+            states {
+                {when "!A&!B&!Y" start {A 0 B 0} set {}}
+                {when "A&B&Y" start {A 1 B 1} set {}}
+                {when "A&!B&!Y" start {A 0 B 0} set {A 1}}
+                {when "!A&B&!Y" start {A 0 B 0} set {B 1}}
+                {when "A&!B&Y" start {A 1 B 1} set {B 0}}
+                {when "!A&B&Y" start {A 1 B 1} set {A 0}}
+            }
+            hidden {
+                {pin A edge rise when "!B&!Y" start {A 0 B 0} set {}}
+                {pin A edge fall when "!B&!Y" start {A 0 B 0} set {A 1}}
+                {pin A edge rise when "B&Y" start {A 1 B 1} set {A 0}}
+                {pin A edge fall when "B&Y" start {A 1 B 1} set {}}
+                {pin B edge rise when "!A&!Y" start {A 0 B 0} set {}}
+                {pin B edge fall when "!A&!Y" start {A 0 B 0} set {B 1}}
+                {pin B edge rise when "A&Y" start {A 1 B 1} set {B 0}}
+                {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
+            }
+        }
+    }
+
+    proc names {} {
+        variable cells
+        dict keys $cells
+    }
+
+    proc get {cell args} {
+        variable cells
+        if {![dict exists $cells $cell]} {
+            error "cells: no characterisation entry for $cell"
+        }
+        if {[llength $args] == 0} {
+            return [dict get $cells $cell]
+        }
+        set entry [dict get $cells $cell]
+        if {![dict exists $entry {*}$args]} {
+            return {}
+        }
+        dict get $entry {*}$args
+    }
+
+    proc corner {name key} {
+        variable corners
+        if {![dict exists $corners $name]} {
+            error "cells: no corner $name"
+        }
+        dict get $corners $name $key
+    }
+}

@@ -1,0 +1,249 @@
+# Usage: tclsh char/run.tcl ?CELL ...?
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {cells deck spice tables liberty} {
+    source [file join $root char $part.tcl]
+}
+
+namespace eval char {
+    variable root $::root
+    variable build [file join $::root build char]
+    variable running 0
+    variable queue {}
+    variable failed {}
+
+    proc netlist {cell} {
+        variable root
+        set path [file join $root build extracted $cell.spice]
+        if {![file readable $path]} {
+            error "char: no extracted netlist $path; run signoff extract first"
+        }
+        return $path
+    }
+
+    # JOBS
+    # One job is one ngspice run: a whole delay table, the hidden edges of a
+    # cell, or its leakage states.
+    proc jobs {cells} {
+        set jobs {}
+        foreach corner [dict keys $::cells::corners] {
+            foreach cell $cells {
+                if {[cells::get $cell inputs] eq ""} {
+                    continue
+                }
+                set number 0
+                foreach arc [cells::get $cell arcs] {
+                    lappend jobs [list $corner $cell arc$number [list [list arc arc$number $arc]]]
+                    incr number
+                }
+                set sweeps {}
+                set number 0
+                foreach entry [cells::get $cell hidden] {
+                    lappend sweeps [list hidden hidden$number $entry]
+                    incr number
+                }
+                if {[llength $sweeps] > 0} {
+                    lappend jobs [list $corner $cell hidden $sweeps]
+                }
+                set sweeps {}
+                set number 0
+                foreach entry [cells::get $cell states] {
+                    lappend sweeps [list state state$number $entry]
+                    incr number
+                }
+                lappend jobs [list $corner $cell states $sweeps]
+            }
+        }
+        return $jobs
+    }
+
+    proc folder {corner cell name} {
+        variable build
+        file join $build $corner $cell $name
+    }
+
+    proc prepare {job} {
+        lassign $job corner cell name sweeps
+        set folder [folder $corner $cell $name]
+        file delete -force $folder
+        file mkdir $folder
+        deck::write [file join $folder deck.sp] $cell $corner [netlist $cell] $sweeps
+        set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+        if {![file readable $init]} {
+            error "char: no $init"
+        }
+        file link -symbolic [file join $folder .spiceinit] $init
+        return $folder
+    }
+
+    # POOL
+    proc start {job} {
+        variable running
+        set folder [prepare $job]
+        set here [pwd]
+        cd $folder
+        set channel [open "|ngspice -b deck.sp 2>@1" r]
+        cd $here
+        set log [open [file join $folder ngspice.log] w]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list char::finish $channel $log $job]
+        incr running
+    }
+
+    proc finish {channel log job} {
+        variable running
+        variable failed
+        variable queue
+        puts -nonewline $log [read $channel]
+        if {![eof $channel]} {
+            return
+        }
+        close $log
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend failed [list $job $message]
+        }
+        incr running -1
+        if {[llength $queue] > 0} {
+            set queue [lassign $queue next]
+            start $next
+        }
+    }
+
+    proc pool {jobs workers} {
+        variable running
+        variable queue $jobs
+        variable failed {}
+        while {$running < $workers && [llength $queue] > 0} {
+            set queue [lassign $queue next]
+            start $next
+        }
+        while {$running > 0} {
+            vwait char::running
+        }
+        foreach entry $failed {
+            lassign $entry job message
+            lassign $job corner cell name
+            puts stderr "char: ngspice failed on $corner $cell $name: $message"
+        }
+        if {[llength $failed] > 0} {
+            error "char: [llength $failed] ngspice runs failed"
+        }
+    }
+
+    # RESULTS
+    proc log {corner cell name} {
+        spice::read [file join [folder $corner $cell $name] ngspice.log]
+    }
+
+    proc collect {corner cell} {
+        set slews $::cells::slews
+        set loads $::cells::loads
+        set vdd [cells::corner $corner vdd]
+        set count [expr {[llength $slews] * [llength $loads]}]
+        set keys {d tr qdd qin i0 i1 t tstop}
+        set caps {}
+        set arcs {}
+        set number 0
+        foreach arc [cells::get $cell arcs] {
+            set points [spice::points [log $corner $cell arc$number] arc$number $count $keys]
+            set table [tables::arc $points $slews $loads $vdd [dict get $arc out] [dict get $arc edge]]
+            lappend arcs [dict merge $arc [dict remove $table caps]]
+            foreach entry [dict get $table caps] {
+                dict lappend caps [dict get $arc pin] [linsert $entry end [dict get $arc edge]]
+            }
+            incr number
+        }
+
+        set hidden {}
+        set number 0
+        if {[llength [cells::get $cell hidden]] > 0} {
+            set result [log $corner $cell hidden]
+        }
+        foreach entry [cells::get $cell hidden] {
+            set points [spice::points $result hidden$number [llength $slews] \
+                {qdd qin i0 i1 y0 y1 t tstop}]
+            set table [tables::hidden $points $slews $vdd [dict get $entry edge]]
+            lappend hidden [dict merge $entry [dict remove $table caps]]
+            foreach item [dict get $table caps] {
+                dict lappend caps [dict get $entry pin] [linsert $item end [dict get $entry edge]]
+            }
+            incr number
+        }
+
+        set states {}
+        set result [log $corner $cell states]
+        set number 0
+        foreach entry [cells::get $cell states] {
+            set point [lindex [spice::points $result state$number 1 {pleak y}] 0]
+            set held [deck::held [cells::get $cell output] [dict get $entry when]]
+            lappend states [list when [dict get $entry when] \
+                value [tables::leakage $point $vdd $held]]
+            incr number
+        }
+
+        set pins {}
+        set slew [dict get $::cells::stated slew]
+        set load [lindex $loads 0]
+        foreach pin [cells::get $cell inputs] {
+            foreach edge {rise fall} {
+                set list {}
+                foreach entry [dict get $caps $pin] {
+                    if {[lindex $entry 3] eq $edge} {
+                        lappend list $entry
+                    }
+                }
+                dict set pins $pin $edge [tables::pin $list $slew $load]
+            }
+        }
+        dict create corner $corner vdd $vdd arcs $arcs hidden $hidden states $states pins $pins
+    }
+
+    proc save {path data} {
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel $data
+        close $channel
+    }
+
+    proc main {cells} {
+        variable build
+        variable root
+        if {![info exists ::env(PDK_ROOT)]} {
+            set ::env(PDK_ROOT) /opt/pdk
+        }
+        set workers [exec nproc]
+        set ::env(PDK) ihp-sg13g2
+        set ::env(OMP_NUM_THREADS) 1
+
+        set start [clock seconds]
+        set jobs [jobs $cells]
+        pool $jobs $workers
+        puts "char: [llength $jobs] ngspice runs on $workers cores in\
+            [expr {[clock seconds] - $start}] s"
+
+        foreach corner [dict keys $::cells::corners] {
+            set results {}
+            foreach cell $cells {
+                if {[cells::get $cell inputs] ne ""} {
+                    set data [collect $corner $cell]
+                    save [file join $build $corner $cell.dict] $data
+                    dict set results $cell $data
+                }
+            }
+            set lib [file join $root build views lib birch_$corner.lib]
+            liberty::write $lib $corner $cells $results
+            puts "char: wrote $lib"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set cells $argv
+    if {[llength $cells] == 0} {
+        set cells [cells::names]
+    }
+    if {[catch {char::main $cells} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
