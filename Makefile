@@ -9,12 +9,17 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 CELLS := INV_X1 TAP CEL2_SS_X1
+LOGIC_CELLS := INV_X1 CEL2_SS_X1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) tech/template.tcl
+CHAR_RUN := $(addprefix char/,run.tcl cells.tcl deck.tcl spice.tcl tables.tcl liberty.tcl)
 SITE_LEF := build/views/lef/birch12t.lef
+LIBS := $(CORNERS:%=build/views/lib/birch_%.lib)
+TYPICAL_LIB := build/views/lib/birch_typ_1p20V_25C.lib
 
-.PHONY: all schematics layouts lef views test signoff check clean
+.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck views test signoff check clean
 
-all: schematics layouts lef
+all: schematics layouts lef liberty verilog datasheets
 
 # SCHEMATICS
 schematics: $(CELLS:%=build/schematic/%.spice)
@@ -43,8 +48,52 @@ $(SITE_LEF): tech/site_lef.tcl tech/template.tcl
 	@mkdir -p $(@D)
 	tclsh $< $@
 
-views: lef
+# EXTRACTION
+extracted: $(LOGIC_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice build/views/lef/%.lef signoff/birch.toml
+	@mkdir -p build/log
+	signoff extract signoff/birch.toml $* > build/log/$*.extract.log 2>&1 || { cat build/log/$*.extract.log; exit 1; }
+	test -s $@
+
+# LIBERTY
+liberty: $(LIBS)
+
+$(LIBS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(CELLS:%=build/views/lef/%.lef) $(CHAR_RUN)
+	@mkdir -p build/log
+	tclsh char/run.tcl > build/log/char.log 2>&1 || { tail -n 20 build/log/char.log; exit 1; }
+	cat build/log/char.log
+
+# VERILOG
+verilog: $(LOGIC_CELLS:%=build/views/verilog/%.v)
+
+build/views/verilog/%.v: $(TYPICAL_LIB) char/verilog.tcl char/liberty.tcl char/cells.tcl
+	tclsh char/verilog.tcl $(TYPICAL_LIB) $(@D) $*
+
+# DATASHEETS
+datasheets: $(CELLS:%=build/views/doc/%.md) $(CELLS:%=build/views/doc/%.svg)
+
+build/views/doc/%.svg: build/gds/%.gds build/views/lef/%.lef char/picture.py
+	@mkdir -p $(@D)
+	klayout -zz -r char/picture.py -rd gds=$< -rd svg=$@
+
+build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl
+	tclsh char/datasheet.tcl $(@D) $*
+
+# CROSS-CHECK
+crosscheck: build/crosscheck.txt
+
+build/crosscheck.txt: $(TYPICAL_LIB) build/extracted/INV_X1.spice char/crosscheck.tcl
+	set -o pipefail; tclsh char/crosscheck.tcl $(TYPICAL_LIB) | tee $@.part
+	mv $@.part $@
+
+# Copies the rebuilt views over the committed ones.
+views: all
 	cp build/views/lef/*.lef views/lef/
+	mkdir -p views/lib views/verilog doc/datasheets
+	cp $(LIBS) views/lib/
+	cp build/views/verilog/*.v views/verilog/
+	cp build/views/doc/*.md build/views/doc/*.svg doc/datasheets/
 
 # CHECKS
 test:
@@ -62,7 +111,8 @@ STAGE = start=$$(date +%s); $(2); status=$$?; \
 check:
 	@mkdir -p build && rm -f build/stages.txt
 	@$(call STAGE,tests,$(MAKE) --no-print-directory test)
-	@$(call STAGE,cells,$(MAKE) --no-print-directory all)
+	@$(call STAGE,cells,$(MAKE) --no-print-directory schematics layouts lef)
+	@$(call STAGE,characterisation,$(MAKE) --no-print-directory liberty verilog datasheets crosscheck)
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:

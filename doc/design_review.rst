@@ -1,17 +1,18 @@
 Design review
 =============
 
-The plan was reviewed by engineers who had no part in writing it. Each reviewer searched the whole
-design for one kind of failure (ordinary operation, limits and mode changes, budgets) and reported
-a fault only with a concrete case that fails. Every finding was checked against the kit's files or
+The plan was read by reviewers who had no part in writing it. Each one searched the whole design
+for one kind of failure (ordinary operation, limits and mode changes, budgets) and reported a fault
+only with a concrete case that fails. Every finding was checked against the kit's files or
 ``signoff help`` before the plan was changed, and a fault found twice is listed once.
 
 We keep each finding here with the fix now in the plan and the test or run that covers it. Rows 1
-to 9 come from the design review of the plan. Row 10 was raised later by a user of the library.
-Today the project has the cell template, the schematics and layouts of INV_X1, TAP and CEL2_SS_X1,
-and a CI run of ``signoff run`` on the birch configuration (drc, abutment, lvs, pex, lef, original,
-lock). Most covering tests belong to parts that are not built yet, and the table says so where that
-is the case. Every such part is listed in the pending list under a plan key (the plan, Open items).
+to 9 come from that reading of the plan. Row 10 was raised later by a user of the library. Today
+the project has the cell template, the schematics and layouts of INV_X1, TAP and CEL2_SS_X1, their
+characterisation with Liberty at both corners, Verilog models and datasheets, and a CI run of
+``signoff run`` on the birch configuration. Most covering tests belong to parts that are not built
+yet, and the table says so where that is the case. Every such part is listed in the pending list
+under a plan key (the plan, Open items).
 
 .. list-table::
    :header-rows: 1
@@ -90,15 +91,18 @@ is the case. Every such part is listed in the pending list under a plan key (the
      - Medium
      - Datasheets are written from Liberty and the characteriser's own bench runs. The sign-off
        table is only compared with them (the plan, Flow of one cell).
-     - The ``[[rebuilt]]`` check of the datasheets. Not built yet.
+     - The ``[[rebuilt]]`` check of ``doc/datasheets`` (pages and layout pictures), which passes in
+       CI. The pages are written by ``char/datasheet.tcl`` from both Liberty files and the
+       characteriser's results, before any sign-off run.
    * - 9
      - Characterisation needed 4,704 ngspice starts (48 one-edge tables, 49 points, 2 corners).
        At about 0.5 s each on 2 cores that is about 20 min against a 15 min budget.
      - Medium
      - One ngspice process runs a whole table in a control loop (96 starts), and a fault rebuilds
        only its own cell. Stage budgets are set from the times of the first CI run (the plan, CI).
-     - Stage times printed by CI. The characterisation stage is not built yet, so its time has not
-       been measured.
+     - Stage times printed by CI. The characteriser runs 18 ngspice processes for the two corners
+       (each delay table, the hidden edges of CEL2_SS_X1 and each cell's leakage states in one
+       process), and CI prints the time of its stage.
    * - 10
      - The environment-delay bench timed d from B rising, an input, instead of from Y. Any d
        shorter than the cell's own delay lets A fall before Y has risen, which a four-phase
