@@ -10,7 +10,7 @@ namespace eval datasheet {
     # What each cell is, and the sign-off bench of a cell without logic
     variable descriptions {
         INV_X1     {summary "an inverter"}
-        TAP        {summary "a tap cell with the NWell and substrate ties of a row" bench tap_rails}
+        TAP        {summary "a tap cell with the NWell and substrate ties of a row" bench tap_rails tap 1}
         CEL2_SS_X1 {summary "a two-input C-element (semi-static, weak-inverter keeper)"}
     }
 
@@ -312,6 +312,11 @@ namespace eval datasheet {
             if {[dict exists $descriptions $name bench]} {
                 append sentence " Its figures are covered by the sign-off bench\
                     [dict get $descriptions $name bench] instead of Liberty tables."
+            }
+            if {[dict exists $descriptions $name tap]} {
+                append sentence " A row needs one at both ends and at most every\
+                    $template::tap_sites sites, which keeps every device within the kit's\
+                    latch-up distance of a tie."
             }
             lappend sections [list $sentence]
         }
