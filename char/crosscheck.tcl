@@ -1,4 +1,3 @@
-# Usage: tclsh char/crosscheck.tcl LIBERTY
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cells spice liberty} {
     source [file join $root char $part.tcl]

@@ -1,4 +1,3 @@
-# Usage: tclsh char/datasheet.tcl FOLDER CELL ...
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {char/cells char/liberty tech/template} {
     source [file join $root $part.tcl]

@@ -1,4 +1,3 @@
-# Usage: tclsh char/run.tcl ?CELL ...?
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cells deck spice tables liberty} {
     source [file join $root char $part.tcl]

@@ -1,4 +1,3 @@
-# Usage: tclsh char/verilog.tcl LIBERTY FOLDER CELL ...
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {cells liberty} {
     source [file join $root char $part.tcl]

@@ -102,7 +102,8 @@ under a plan key (the plan, Open items).
        only its own cell. Stage budgets are set from the times of the first CI run (the plan, CI).
      - Stage times printed by CI. The characteriser runs 18 ngspice processes for the two corners
        (each delay table, the hidden edges of CEL2_SS_X1 and each cell's leakage states in one
-       process), and CI prints the time of its stage.
+       process). In the CI run of commit 5ef4b56 on two cores they took 175 s, and the
+       characterisation stage 183 s.
    * - 10
      - The environment-delay bench timed d from B rising, an input, instead of from Y. Any d
        shorter than the cell's own delay lets A fall before Y has risen, which a four-phase

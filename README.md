@@ -67,7 +67,9 @@ Every committed view is generated, and `signoff` compares it with the one just b
 The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, the netlist that
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
-with `alterparam` and `reset`, and the processes share the machine's cores.
+with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
+18 processes, which ran in 175 s on two cores in the CI run of commit 5ef4b56 (the whole CI run
+took 3 min 31 s).
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to
