@@ -32,9 +32,7 @@ namespace eval datasheet {
 
     proc size {name} {
         set text [slurp build/views/lef/$name.lef]
-        if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - width height]} {
-            error "datasheet: $name.lef has no SIZE"
-        }
+        lassign [liberty::size [path build/views/lef/$name.lef]] width height
         set pins [lmap {- pin} [regexp -all -inline -line {^\s*PIN\s+(\S+)} $text] {set pin}]
         dict create width $width height $height pins $pins
     }

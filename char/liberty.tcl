@@ -20,10 +20,10 @@ namespace eval liberty {
         return $lines
     }
 
-    proc area {cell} {
-        set path [file join $::char::root build views lef $cell.lef]
+    # Width and height from the SIZE line of a LEF file.
+    proc size {path} {
         if {![file readable $path]} {
-            error "liberty: no LEF $path for the area of $cell"
+            error "liberty: no LEF $path"
         }
         set channel [open $path]
         set text [read $channel]
@@ -31,6 +31,15 @@ namespace eval liberty {
         if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text - width height]} {
             error "liberty: $path has no SIZE"
         }
+        list $width $height
+    }
+
+    proc area {cell} {
+        set path [file join $::char::root build views lef $cell.lef]
+        if {![file readable $path]} {
+            error "liberty: no LEF $path for the area of $cell"
+        }
+        lassign [size $path] width height
         format %.4f [expr {$width * $height}]
     }
 

@@ -134,6 +134,14 @@ namespace eval char {
         spice::read [file join [folder $corner $cell $name] ngspice.log]
     }
 
+    # Capacitance entries by pin, each tagged with the edge of its run.
+    proc gather {varname entry caps} {
+        upvar $varname result
+        foreach item $caps {
+            dict lappend result [dict get $entry pin] [linsert $item end [dict get $entry edge]]
+        }
+    }
+
     proc collect {corner cell} {
         set slews $::cells::slews
         set loads $::cells::loads
@@ -147,9 +155,7 @@ namespace eval char {
             set points [spice::points [log $corner $cell arc$number] arc$number $count $keys]
             set table [tables::arc $points $slews $loads $vdd [dict get $arc out] [dict get $arc edge]]
             lappend arcs [dict merge $arc [dict remove $table caps]]
-            foreach entry [dict get $table caps] {
-                dict lappend caps [dict get $arc pin] [linsert $entry end [dict get $arc edge]]
-            }
+            gather caps $arc [dict get $table caps]
             incr number
         }
 
@@ -163,9 +169,7 @@ namespace eval char {
                 {qdd qin i0 i1 y0 y1 t tstop}]
             set table [tables::hidden $points $slews $vdd [dict get $entry edge]]
             lappend hidden [dict merge $entry [dict remove $table caps]]
-            foreach item [dict get $table caps] {
-                dict lappend caps [dict get $entry pin] [linsert $item end [dict get $entry edge]]
-            }
+            gather caps $entry [dict get $table caps]
             incr number
         }
 
