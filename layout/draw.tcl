@@ -17,6 +17,7 @@ namespace eval cell {
     variable endcap      0.05      ;# M1.c1
     variable poly_pad    0.30      ;# Cnt.a with Cnt.d on both sides
     variable gate_cut    0.16      ;# Cnt.a
+    variable poly_wire   0.16
 }
 
 # Rounds to the 5 nm grid of the kit.
@@ -45,6 +46,7 @@ proc cell::start {cellname sites shift} {
     variable columns {}
     variable cuts {}
     variable pins {}
+    variable hints {}
     drc off
     snap internal
     load $cellname -silent
@@ -54,7 +56,7 @@ proc cell::start {cellname sites shift} {
 
 # STEP 2: transistor rows and their diffusion straps. A net cut in both rows of
 # one column is strapped across the gap unless it is listed as apart.
-proc cell::rows {nrow prow {apart {}}} {
+proc cell::rows {nrow prow {apart {}} {options {}}} {
     variable netlist
     variable offset
     variable columns
@@ -63,7 +65,7 @@ proc cell::rows {nrow prow {apart {}}} {
     variable endcap
 
     set columns [rows::columns $nrow $prow [dict get $netlist devices] \
-        [dict get $netlist ports]]
+        [dict get $netlist ports] $options]
     set shapes [rows::shapes $columns]
 
     # Diffusion and poly first, cuts over them
@@ -148,14 +150,12 @@ proc cell::y {spec} {
     error "cell: bad y '$spec'"
 }
 
-# STEP 3: gate contact on the poly of gate column i, at track j. The cut can sit
-# beside the gate at x, joined by a poly bar as tall as its pad.
-proc cell::gate {i track {at ""}} {
+# STEP 3: gate contact on the poly of gate column i, at a track (4) or at y in
+# microns (1.64). The cut can sit beside the gate at x, joined by a poly bar as
+# tall as its pad. Where the column's N and P gates are apart, side picks one,
+# and its poly runs on from the device to the pad.
+proc cell::gate {i track {at ""} {side ""}} {
     variable columns
-    variable cuts
-    variable poly_pad
-    variable gate_cut
-    variable endcap
 
     set column [lindex $columns $i]
     if {[dict get $column kind] ne "gate"} {
@@ -163,12 +163,62 @@ proc cell::gate {i track {at ""}} {
     }
     set centre [cell::x g$i]
     set x [expr {$at eq "" ? $centre : [cell::x $at]}]
-    set y [cell::y t$track]
-    set half [expr {$poly_pad / 2.0}]
-    cell::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set y [cell::level $track]
+    if {$side eq ""} {
+        if {![rows::joined $column]} {
+            error "cell: column $i has its N and P gates apart; name the side"
+        }
+    } else {
+        if {$side ni {n p}} {
+            error "cell: side is n or p, not '$side'"
+        }
+        cell::stem $i $side $y
+    }
+    cell::contact $x $y
     if {abs($x - $centre) > 1e-9} {
+        variable poly_pad
+        set half [expr {$poly_pad / 2.0}]
         cell::rect poly $x [expr {$y - $half}] $centre [expr {$y + $half}]
     }
+}
+
+# Gate poly of one side of column i, run on from its device to y
+proc cell::stem {i side y} {
+    variable columns
+    set column [lindex $columns $i]
+    if {[dict get $column kind] ne "gate" || $side ni {n p}} {
+        error "cell: no gate on side '$side' of column $i"
+    }
+    set item [dict get $column $side]
+    if {[dict get $item device] eq ""} {
+        error "cell: column $i has no [string toupper $side] device"
+    }
+    lassign [rows::span $side [dict get $item w]] y0 y1
+    set edge [expr {$side eq "n" ? $y1 : $y0}]
+    set half [expr {[dict get $item l] / 2.0}]
+    set centre [cell::x g$i]
+    cell::rect poly [expr {$centre - $half}] $edge [expr {$centre + $half}] [cell::level $y]
+}
+
+# Track number or microns
+proc cell::level {spec} {
+    if {[string is integer -strict $spec]} {
+        return [template::track_y $spec]
+    }
+    if {[string is double -strict $spec]} {
+        return $spec
+    }
+    error "cell: bad level '$spec'"
+}
+
+# Poly contact with its pad and Metal1
+proc cell::contact {x y} {
+    variable cuts
+    variable poly_pad
+    variable gate_cut
+    variable endcap
+    set half [expr {$poly_pad / 2.0}]
+    cell::rect poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     set half [expr {$gate_cut / 2.0}]
     cell::rect metal1 [expr {$x - $half}] [expr {$y - $half - $endcap}] \
         [expr {$x + $half}] [expr {$y + $half + $endcap}]
@@ -176,10 +226,23 @@ proc cell::gate {i track {at ""}} {
     lappend cuts [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
 
+# Poly path through points {x y x y ...}, each leg straight
+proc cell::poly {points} {
+    variable poly_wire
+    cell::path poly $poly_wire $points
+}
+
 # STEP 4: Metal1 path through points {x y x y ...}, each leg straight
-proc cell::wire {points} {
+proc cell::wire {points {width ""}} {
     variable wire
-    set half [expr {$wire / 2.0}]
+    if {$width eq ""} {
+        set width $wire
+    }
+    cell::path metal1 $width $points
+}
+
+proc cell::path {layer width points} {
+    set half [expr {$width / 2.0}]
     set xs {}
     set ys {}
     foreach {x y} $points {
@@ -192,9 +255,9 @@ proc cell::wire {points} {
         set x1 [lindex $xs $i]
         set y1 [lindex $ys $i]
         if {abs($x0 - $x1) > 1e-9 && abs($y0 - $y1) > 1e-9} {
-            error "cell: wire leg ($x0 $y0) to ($x1 $y1) is not straight"
+            error "cell: $layer leg ($x0 $y0) to ($x1 $y1) is not straight"
         }
-        cell::rect metal1 [expr {[rows::least $x0 $x1] - $half}] [expr {[rows::least $y0 $y1] - $half}] \
+        cell::rect $layer [expr {[rows::least $x0 $x1] - $half}] [expr {[rows::least $y0 $y1] - $half}] \
             [expr {[rows::greatest $x0 $x1] + $half}] [expr {[rows::greatest $y0 $y1] + $half}]
     }
 }
@@ -252,25 +315,79 @@ proc cell::label_point {x y pad_width} {
 # in the middle of its site, because the rows above and below share these ties
 # at any offset in sites and cuts that overlap would merge into a bar.
 proc cell::ties {} {
+    cell::strip psd psc 0.0
+    cell::strip nsd nsc $template::height
+}
+
+proc cell::strip {diffusion contact y} {
     variable width
     variable cuts
     set tie [expr {$rows::cut_height / 2.0}]
     set half [expr {$rows::cut / 2.0}]
-    foreach {diffusion contact y} [list psd psc 0.0 nsd nsc $template::height] {
-        cell::rect $diffusion 0 [expr {$y - $tie}] $width [expr {$y + $tie}]
-        for {set k 0} {$k < [template::sites $width]} {incr k} {
-            set x [expr {[template::column_x $k] + $template::site_width / 2.0}]
-            cell::rect $contact [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-            lappend cuts [list [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]]
+    cell::rect $diffusion 0 [expr {$y - $tie}] $width [expr {$y + $tie}]
+    for {set k 0} {$k < [template::sites $width]} {incr k} {
+        set x [expr {[template::column_x $k] + $template::site_width / 2.0}]
+        cell::rect $contact [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+        lappend cuts [list [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]]
+    }
+}
+
+# Guard ring round the N diffusion of columns first to last, with its inner top
+# edge at top. Its lower side is the substrate tie under VSS, which the row
+# below shares.
+proc cell::ring {first last top} {
+    variable columns
+    variable offset
+    set space $template::guard_space
+    set band $template::guard_width
+    set x0 [expr {[dict get [lindex $columns $first] x0] + $offset - $space}]
+    set x1 [expr {[dict get [lindex $columns $last] x1] + $offset + $space}]
+    foreach index [list $first $last] {
+        if {[dict get [lindex $columns $index] kind] ne "diffusion"} {
+            error "cell: the guard ring must start and end on diffusion columns"
         }
     }
+    set low [expr {$rows::cut_height / 2.0}]
+    set base $rows::base
+    if {$base < $low + $space - 1e-9} {
+        error [format "cell: N diffusion at %.3f is closer than %.2f to the guard ring" \
+            $base $space]
+    }
+    foreach shape [rows::shapes $columns] {
+        lassign $shape layer net sx0 sy0 sx1 sy1
+        if {$layer eq "ndiff" && $sy1 > $top - $space + 1e-9
+                && $sx1 + $offset > $x0 && $sx0 + $offset < $x1} {
+            error [format "cell: N diffusion reaches %.3f, closer than %.2f to the ring at %.3f" \
+                $sy1 $space $top]
+        }
+    }
+    cell::strip psd psc 0.0
+    cell::rect psd [expr {$x0 - $band}] 0 $x0 [expr {$top + $band}]
+
+    # The ring's pSD would end 0.21 under the template's edge (pSD.b), so a
+    # hint fills the gap up to it.
+    variable hints
+    lappend hints [list [expr {$x0 - $band - $rows::psd_enclosure}] [expr {$top + $band}] \
+        [expr {$x1 + $band + $rows::psd_enclosure}] $template::psd_y0]
+    cell::rect psd $x1 0 [expr {$x1 + $band}] [expr {$top + $band}]
+    cell::rect psd [expr {$x0 - $band}] $top [expr {$x1 + $band}] [expr {$top + $band}]
+}
+
+# Plain Metal1 label for probing an inner net; not a port or a LEF pin
+proc cell::probe {net x y} {
+    variable netlist
+    set x [cell::grid [cell::x $x]]
+    set y [cell::grid [cell::y $y]]
+    box values $x $y $x $y
+    label $net c metal1
 }
 
 # STEP 6: rails, well, implant, ports and the files
 proc cell::finish {} {
     variable build
+    variable hints
     variable name
     variable width
     variable pins
@@ -308,9 +425,10 @@ proc cell::finish {} {
     }
 
     property FIXED_BBOX "0 0 $width $top"
-    property MASKHINTS_PSD [format "%.3f %.3f %.3f %.3f" \
-        [expr {-$template::psd_side}] $template::psd_y0 \
-        [expr {$width + $template::psd_side}] $template::psd_y1]
+    set rectangles [list [list [expr {-$template::psd_side}] $template::psd_y0 \
+        [expr {$width + $template::psd_side}] $template::psd_y1] {*}$hints]
+    property MASKHINTS_PSD [join [lmap rectangle $rectangles {
+        format "%.3f %.3f %.3f %.3f" {*}$rectangle}]]
     property LEFclass CORE
     property LEFsite $template::site
     property LEFsymmetry "X Y"

@@ -10,12 +10,30 @@ namespace eval rows {
     variable active_width 0.15     ;# Act.a
     variable end_extension 0.23    ;# Act.c
     variable cut_height   0.30     ;# Cnt.a with Cnt.c on both sides
+    variable psd_enclosure 0.03    ;# pSD.c1
 }
 
 # A row is a list that alternates diffusion nets and device names, starting and
 # ending with a net. The N row and the P row are placed column by column, so
-# both lists have the same length.
-proc rows::columns {nrow prow devices ports} {
+# both lists have the same length. A "." in place of a device leaves its column
+# empty in that row: the diffusion runs on where the nets on both sides are the
+# same, and breaks otherwise. A "|" always breaks it, and a "-" in place of a
+# net draws no diffusion.
+#
+# Options: least {column width ...} widens columns, base moves the N row up
+# from the template's edge, and split keeps every N and P gate on its own poly.
+proc rows::columns {nrow prow devices ports {options {}}} {
+    variable base $template::nactive_y0
+    variable split 0
+    set least {}
+    dict for {key value} $options {
+        switch -- $key {
+            least { set least $value }
+            base { set base $value }
+            split { set split $value }
+            default { error "rows: unknown option '$key'" }
+        }
+    }
     if {[llength $nrow] != [llength $prow]} {
         error "rows: the N row has [llength $nrow] items and the P row [llength $prow]"
     }
@@ -28,6 +46,13 @@ proc rows::columns {nrow prow devices ports} {
     foreach row [list $nrow $prow] type {n p} {
         for {set i 1} {$i < [llength $row]} {incr i 2} {
             set name [lindex $row $i]
+            set sides [list [lindex $row [expr {$i - 1}]] [lindex $row [expr {$i + 1}]]]
+            if {$name in {. |}} {
+                continue
+            }
+            if {"-" in $sides} {
+                error "rows: $name has no diffusion on one side"
+            }
             if {![dict exists $devices $name]} {
                 error "rows: $name is not in the schematic"
             }
@@ -42,7 +67,6 @@ proc rows::columns {nrow prow devices ports} {
             if {[dict get $device ng] != 1} {
                 error "rows: $name has [dict get $device ng] fingers, which rows do not draw"
             }
-            set sides [list [lindex $row [expr {$i - 1}]] [lindex $row [expr {$i + 1}]]]
             set terminals [list [dict get $device drain] [dict get $device source]]
             if {[lsort $sides] ne [lsort $terminals]} {
                 error "rows: $name joins $terminals, not $sides"
@@ -54,12 +78,21 @@ proc rows::columns {nrow prow devices ports} {
             error "rows: $name is not placed"
         }
     }
+    dict for {i width} $least {
+        if {![string is integer -strict $i] || $i < 0 || $i >= [llength $nrow]} {
+            error "rows: no column $i to widen"
+        }
+    }
 
     # CONTACTED NETS
     set count [dict create]
     for {set i 0} {$i < [llength $nrow]} {incr i 2} {
-        dict incr count [lindex $nrow $i]
-        dict incr count [lindex $prow $i]
+        foreach row [list $nrow $prow] {
+            set net [lindex $row $i]
+            if {$net ne "-"} {
+                dict incr count $net
+            }
+        }
     }
 
     set columns {}
@@ -71,10 +104,24 @@ proc rows::columns {nrow prow devices ports} {
             set column [rows::diffusion_column $nrow $prow $i $devices $ports $count]
         }
         set width [dict get $column width]
+        set extra 0.0
+        if {[dict exists $least $i] && [dict get $least $i] > $width} {
+            set extra [expr {[dict get $least $i] - $width}]
+            set width [dict get $least $i]
+        }
+        dict set column width $width
         dict set column x0 $x
         dict set column x1 [expr {$x + $width}]
         if {[dict exists $column left]} {
-            dict set column cut_x [expr {$x + [dict get $column left]}]
+            # A widened column moves its cut away from the gates beside it,
+            # evenly where there are gates on both sides.
+            set shift [expr {$extra / 2.0}]
+            if {![dict get $column gate_left] && [dict get $column gate_right]} {
+                set shift 0.0
+            } elseif {![dict get $column gate_right] && [dict get $column gate_left]} {
+                set shift $extra
+            }
+            dict set column cut_x [expr {$x + [dict get $column left] + $shift}]
         } else {
             dict set column centre [expr {$x + $width / 2.0}]
         }
@@ -84,18 +131,44 @@ proc rows::columns {nrow prow devices ports} {
     return $columns
 }
 
+# Whether a row runs on through the empty gate column i: the same net on both
+# sides.
+proc rows::bridged {row i} {
+    set left [lindex $row [expr {$i - 1}]]
+    set right [lindex $row [expr {$i + 1}]]
+    expr {[lindex $row $i] eq "." && $left ne "-" && $left eq $right}
+}
+
 proc rows::gate_column {nrow prow i devices} {
+    variable active_width
+    variable end_extension
     set column [dict create kind gate]
     set width 0.0
     foreach row [list $nrow $prow] side {n p} {
-        set device [dict get $devices [lindex $row $i]]
-        dict set column $side [dict create \
-            device [lindex $row $i] gate [dict get $device gate] \
-            w [dict get $device w] l [dict get $device l]]
+        set name [lindex $row $i]
+        if {$name in {. |}} {
+            set bridge [rows::bridged $row $i]
+            dict set column $side [dict create device "" bridge $bridge]
+            if {!$bridge && [lindex $row [expr {$i - 1}]] ne "-"
+                    && [lindex $row [expr {$i + 1}]] ne "-"} {
+                set width [rows::greatest $width 0.21]   ;# Act.b
+            }
+            continue
+        }
+        set device [dict get $devices $name]
+        dict set column $side [dict create             device $name gate [dict get $device gate]             w [dict get $device w] l [dict get $device l] bridge 0]
         set width [rows::greatest $width [dict get $device l]]
     }
     dict set column width $width
     return $column
+}
+
+# Width of the device on side i of a diffusion column, 0 where there is none
+proc rows::neighbour {row i devices} {
+    if {$i < 0 || $i >= [llength $row] || [lindex $row $i] in {. |}} {
+        return 0.0
+    }
+    dict get $devices [lindex $row $i] w
 }
 
 proc rows::diffusion_column {nrow prow i devices ports count} {
@@ -109,53 +182,59 @@ proc rows::diffusion_column {nrow prow i devices ports count} {
     variable cut_height
 
     set last [expr {[llength $nrow] - 1}]
-    set column [dict create kind diffusion]
+    set column [dict create kind diffusion gate_left 0 gate_right 0]
     set left 0.0
     set right 0.0
     set bare 0.0
     foreach row [list $nrow $prow] side {n p} {
         set net [lindex $row $i]
+        if {$net eq "-"} {
+            dict set column $side [dict create net - contacted 0 height 0.0                 step_left 0 step_right 0]
+            continue
+        }
         set contacted [expr {$net in $ports || [dict get $count $net] > 1}]
 
-        # Neighbour gate widths, 0 where the row ends
-        set wleft 0.0
-        set wright 0.0
-        if {$i > 0} {
-            set wleft [dict get $devices [lindex $row [expr {$i - 1}]] w]
-        }
-        if {$i < $last} {
-            set wright [dict get $devices [lindex $row [expr {$i + 1}]] w]
-        }
+        # Each side is a gate, a bridge to more diffusion, or the end
+        set gate_left [expr {$i > 0 && [lindex $row [expr {$i - 1}]] ni {. |}}]
+        set gate_right [expr {$i < $last && [lindex $row [expr {$i + 1}]] ni {. |}}]
+        set bridge_left [expr {$i > 0 && [rows::bridged $row [expr {$i - 1}]]}]
+        set bridge_right [expr {$i < $last && [rows::bridged $row [expr {$i + 1}]]}]
+        set end_left [expr {!$gate_left && !$bridge_left}]
+        set end_right [expr {!$gate_right && !$bridge_right}]
+        if {$gate_left} { dict set column gate_left 1 }
+        if {$gate_right} { dict set column gate_right 1 }
+
+        set wleft [rows::neighbour $row [expr {$i - 1}] $devices]
+        set wright [rows::neighbour $row [expr {$i + 1}] $devices]
         set height [rows::greatest $wleft $wright]
         if {$contacted} {
             set height [rows::greatest $height $cut_height]
         }
+        if {$height == 0} {
+            error "rows: $net in column $i has no device beside it"
+        }
 
         # A gate narrower than its diffusion keeps Gat.d to the taller part.
-        set step_left [expr {$i > 0 && $wleft < $height - 1e-9}]
-        set step_right [expr {$i < $last && $wright < $height - 1e-9}]
+        set step_left [expr {$gate_left && $wleft < $height - 1e-9}]
+        set step_right [expr {$gate_right && $wright < $height - 1e-9}]
 
         if {$contacted} {
             set half [expr {$cut / 2.0}]
-            if {$i == 0} {
-                set need_left [expr {$cut_enclosure + $half}]
-            } else {
-                set need_left [expr {$half + [rows::greatest $cut_to_gate \
-                    [expr {$step_left ? $cut_enclosure + $gate_to_active : 0}]]}]
+            foreach edge {left right} gate [list $gate_left $gate_right]                     end [list $end_left $end_right] step [list $step_left $step_right] {
+                if {$gate} {
+                    set need [expr {$half + [rows::greatest $cut_to_gate                         [expr {$step ? $cut_enclosure + $gate_to_active : 0}]]}]
+                } elseif {$end} {
+                    set need [expr {$cut_enclosure + $half}]
+                } else {
+                    set need $half
+                }
+                set $edge [rows::greatest [set $edge] $need]
             }
-            if {$i == $last} {
-                set need_right [expr {$cut_enclosure + $half}]
-            } else {
-                set need_right [expr {$half + [rows::greatest $cut_to_gate \
-                    [expr {$step_right ? $cut_enclosure + $gate_to_active : 0}]]}]
-            }
-            set left [rows::greatest $left $need_left]
-            set right [rows::greatest $right $need_right]
-        } elseif {$i == 0 || $i == $last} {
+        } elseif {$end_left || $end_right} {
             set bare [rows::greatest $bare $end_extension]
         } elseif {$step_left || $step_right} {
             set bare [rows::greatest $bare [expr {$gate_to_active + $active_width}]]
-        } else {
+        } elseif {$gate_left && $gate_right} {
             set bare [rows::greatest $bare $gate_space]
         }
         dict set column $side [dict create net $net contacted $contacted height $height \
@@ -184,9 +263,20 @@ proc rows::shapes {columns} {
         foreach side {n p} {
             set item [dict get $column $side]
             if {[dict get $column kind] eq "gate"} {
-                lassign [rows::span $side [dict get $item w]] y0 y1
-                lappend shapes [list ${side}diff "" \
-                    [expr {$x0 - $gate_to_active}] $y0 [expr {$x1 + $gate_to_active}] $y1]
+                if {[dict get $item device] ne ""} {
+                    lassign [rows::span $side [dict get $item w]] y0 y1
+                    lappend shapes [list ${side}diff "" \
+                        [expr {$x0 - $gate_to_active}] $y0 [expr {$x1 + $gate_to_active}] $y1]
+                } elseif {[dict get $item bridge]} {
+                    set height [rows::least \
+                        [dict get [lindex $columns [expr {$i - 1}]] $side height] \
+                        [dict get [lindex $columns [expr {$i + 1}]] $side height]]
+                    lassign [rows::span $side $height] y0 y1
+                    lappend shapes [list ${side}diff "" $x0 $y0 $x1 $y1]
+                }
+                continue
+            }
+            if {[dict get $item net] eq "-"} {
                 continue
             }
             lassign [rows::span $side [dict get $item height]] y0 y1
@@ -210,12 +300,24 @@ proc rows::shapes {columns} {
 
 # Vertical extent of a diffusion of height h in row side n or p
 proc rows::span {side h} {
+    variable base
     if {$side eq "n"} {
-        set y0 $template::nactive_y0
-        return [list $y0 [expr {$y0 + $h}]]
+        if {![info exists base]} {
+            set base $template::nactive_y0
+        }
+        return [list $base [expr {$base + $h}]]
     }
     set y1 $template::pactive_y1
     return [list [expr {$y1 - $h}] $y1]
+}
+
+# Whether the N and P gates of a column share one poly line
+proc rows::joined {column} {
+    variable split
+    set n [dict get $column n]
+    set p [dict get $column p]
+    expr {!$split && [dict get $n device] ne "" && [dict get $p device] ne ""
+        && [dict get $n gate] eq [dict get $p gate]}
 }
 
 proc rows::poly {column} {
@@ -223,15 +325,19 @@ proc rows::poly {column} {
     set centre [dict get $column centre]
     set n [dict get $column n]
     set p [dict get $column p]
-    lassign [rows::span n [dict get $n w]] ny0 ny1
-    lassign [rows::span p [dict get $p w]] py0 py1
     set shapes {}
-    if {[dict get $n gate] eq [dict get $p gate]} {
+    if {[rows::joined $column]} {
+        lassign [rows::span n [dict get $n w]] ny0 ny1
+        lassign [rows::span p [dict get $p w]] py0 py1
         set half [expr {[rows::least [dict get $n l] [dict get $p l]] / 2.0}]
         lappend shapes [list poly [dict get $n gate] [expr {$centre - $half}] $ny1 \
             [expr {$centre + $half}] $py0]
     }
-    foreach item [list $n $p] y0 [list $ny0 $py0] y1 [list $ny1 $py1] {
+    foreach item [list $n $p] side {n p} {
+        if {[dict get $item device] eq ""} {
+            continue
+        }
+        lassign [rows::span $side [dict get $item w]] y0 y1
         set half [expr {[dict get $item l] / 2.0}]
         lappend shapes [list poly [dict get $item gate] \
             [expr {$centre - $half}] [expr {$y0 - $gate_endcap}] \

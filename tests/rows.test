@@ -303,6 +303,95 @@ test rows-7.10 {P diffusion below the template limit} -body {
 } -returnCodes error -match glob -result {rows: P diffusion reaches 2.560, below the template's 2.710}
 
 # COORDINATE HELPERS
+# EMPTY COLUMNS AND OPTIONS
+# An inverter beside a lone N device, with the P row empty over it.
+proc gapped {nrow prow {options {}}} {
+    set devices [dict merge [inverter] [dict create MN2 [transistor n Z B VSS 0.74]]]
+    rows::columns $nrow $prow $devices {A B Y Z VDD VSS} $options
+}
+
+test rows-7.1 {empty gate column with the same net on both sides bridges the diffusion} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD}]
+    set bridge {}
+    foreach shape [layers [rows::shapes $columns] pdiff] {
+        lassign $shape layer net x0 y0 x1 y1
+        if {abs($x0 - [column $columns 3 x0]) < 1e-9 && abs($x1 - [column $columns 3 x1]) < 1e-9} {
+            lappend bridge $y0 $y1
+        }
+    }
+    set bridge
+} -match near -result {4.26 4.56}
+
+test rows-7.2 {a bar breaks the diffusion and the column keeps Act.b} -body {
+    set columns [gapped {Y MN VSS | VSS MN2 Z} {Y MP VDD . - . -}]
+    list [column $columns 3 width] \
+        [llength [lmap shape [layers [rows::shapes $columns] ndiff] {
+            if {[lindex $shape 2] >= [column $columns 3 x0] - 1e-9
+                && [lindex $shape 4] <= [column $columns 3 x1] + 1e-9} {set shape} else continue}]]
+} -match near -result {0.21 0}
+
+test rows-7.3 {no diffusion is drawn for a dash} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . -}]
+    lmap shape [layers [rows::shapes $columns] pdiff] {
+        if {[lindex $shape 2] >= [column $columns 4 x0] - 1e-9} {set shape} else continue
+    }
+} -result {}
+
+test rows-7.4 {diffusion that ends at an empty column is contacted like a row end} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . -}]
+    expr {[column $columns 2 width] - [column [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD}] 2 width]}
+} -match near -result 0.0
+
+test rows-7.5 {a device beside a dash fails} -body {
+    gapped {Y MN VSS MN2 Z} {Y MP - . VDD}
+} -returnCodes error -result {rows: MP has no diffusion on one side}
+
+test rows-7.6 {a bare net with no device beside it fails} -body {
+    gapped {Y MN VSS MN2 Z | W} {Y MP VDD . - . -}
+} -returnCodes error -match glob -result {rows: * has no device beside it}
+
+test rows-8.1 {least widens a column, and the cut moves away from the gate only} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD} {least {0 0.50}}]
+    list [column $columns 0 width] \
+        [expr {[column $columns 0 cut_x] - [column $columns 0 x0]}]
+} -match near -result {0.50 0.15}
+
+test rows-8.2 {least at the right end moves the cut away from its gate} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD} {least {4 0.50}}]
+    expr {[column $columns 4 x1] - [column $columns 4 cut_x]}
+} -match near -result 0.15
+
+test rows-8.3 {least between two gates keeps the cut in the middle} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD} {least {2 0.60}}]
+    expr {[column $columns 2 cut_x] - [column $columns 2 x0]}
+} -match near -result 0.30
+
+test rows-8.4 {least narrower than the column leaves it} -body {
+    column [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD} {least {2 0.10}}] 2 width
+} -match near -result 0.38
+
+test rows-8.5 {least on a column that does not exist fails} -body {
+    gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD} {least {9 0.5}}
+} -returnCodes error -result {rows: no column 9 to widen}
+
+test rows-8.6 {base moves the N row} -body {
+    set columns [gapped {Y MN VSS MN2 Z} {Y MP VDD . VDD} {base 0.49}]
+    set shapes [rows::shapes $columns]
+    set result [lsort -unique -real [lmap shape [layers $shapes ndiff] {lindex $shape 3}]]
+    rows::columns {VSS MN Y} {VDD MP Y} [inverter] {A Y VDD VSS}
+    set result
+} -match near -result 0.49
+
+test rows-8.7 {split keeps N and P gates on their own poly} -body {
+    set columns [rows::columns {VSS MN Y} {VDD MP Y} [inverter] {A Y VDD VSS} {split 1}]
+    set joined [rows::joined [lindex $columns 1]]
+    list $joined [llength [layers [rows::shapes $columns] poly]]
+} -result {0 2}
+
+test rows-8.8 {unknown option fails} -body {
+    rows::columns {VSS MN Y} {VDD MP Y} [inverter] {A Y VDD VSS} {spacing 1}
+} -returnCodes error -result {rows: unknown option 'spacing'}
+
 # draw.tcl calls Magic only inside its procs, so plain tclsh can load it.
 test draw-1.1 {draw.tcl loads without Magic} -body {
     source [file join $here .. layout draw.tcl]
