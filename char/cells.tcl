@@ -19,7 +19,8 @@ namespace eval cells {
     # A run starts from the levels in start, where every state-holding cell has
     # all inputs equal, moves the inputs in set with sharp edges, then ramps the
     # pin of the arc. A state is held for leakage. Hidden entries are input
-    # edges that leave the output where it is.
+    # edges that leave the outputs where they are. A domino cell starts
+    # precharged with every input low, and its inputs only rise while EN is high.
     variable cells {
         INV_X1 {
             ports {A Y VDD VSS}
@@ -77,6 +78,120 @@ namespace eval cells {
                 {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
             }
         }
+        CEL2_MAJ_X1 {
+            ports {A B Y VDD VSS}
+            inputs {A B}
+            output Y
+            node IQ
+            table {
+                {L L - L}
+                {H H - H}
+                {L H - N}
+                {H L - N}
+            }
+            arcs {
+                {pin A edge rise out rise when "B" start {A 0 B 0} set {B 1}}
+                {pin A edge fall out fall when "!B" start {A 1 B 1} set {B 0}}
+                {pin B edge rise out rise when "A" start {A 0 B 0} set {A 1}}
+                {pin B edge fall out fall when "!A" start {A 1 B 1} set {A 0}}
+            }
+            states {
+                {when "!A&!B&!Y" start {A 0 B 0} set {}}
+                {when "A&B&Y" start {A 1 B 1} set {}}
+                {when "A&!B&!Y" start {A 0 B 0} set {A 1}}
+                {when "!A&B&!Y" start {A 0 B 0} set {B 1}}
+                {when "A&!B&Y" start {A 1 B 1} set {B 0}}
+                {when "!A&B&Y" start {A 1 B 1} set {A 0}}
+            }
+            hidden {
+                {pin A edge rise when "!B&!Y" start {A 0 B 0} set {}}
+                {pin A edge fall when "!B&!Y" start {A 0 B 0} set {A 1}}
+                {pin A edge rise when "B&Y" start {A 1 B 1} set {A 0}}
+                {pin A edge fall when "B&Y" start {A 1 B 1} set {}}
+                {pin B edge rise when "!A&!Y" start {A 0 B 0} set {}}
+                {pin B edge fall when "!A&!Y" start {A 0 B 0} set {B 1}}
+                {pin B edge rise when "A&Y" start {A 1 B 1} set {B 0}}
+                {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
+            }
+        }
+        DRAND2_DOM_X1 {
+            ports {A_T A_F B_T B_F EN Y_T Y_F VDD VSS}
+            inputs {A_T A_F B_T B_F EN}
+            outputs {Y_T "EN&A_T&B_T" Y_F "EN&(A_F|B_F)"}
+            precharge "!EN"
+            arcs {
+                {pin A_T edge rise to Y_T out rise when "EN&B_T" start {} set {EN 1 B_T 1}}
+                {pin B_T edge rise to Y_T out rise when "EN&A_T" start {} set {EN 1 A_T 1}}
+                {pin A_F edge rise to Y_F out rise when "EN&!B_F" start {} set {EN 1}}
+                {pin B_F edge rise to Y_F out rise when "EN&!A_F" start {} set {EN 1}}
+                {pin EN edge rise to Y_T out rise when "A_T&B_T" start {} set {A_T 1 B_T 1}}
+                {pin EN edge fall to Y_T out fall when "A_T&B_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {pin EN edge rise to Y_F out rise when "A_F&!B_F" start {} set {A_F 1}}
+                {pin EN edge fall to Y_F out fall when "A_F&!B_F" start {} set {EN 1 A_F 1}}
+                {pin EN edge rise to Y_F out rise when "!A_F&B_F" start {} set {B_F 1}}
+                {pin EN edge fall to Y_F out fall when "!A_F&B_F" start {} set {EN 1 B_F 1}}
+            }
+            states {
+                {when "!EN&!A_T&!A_F&!B_T&!B_F" start {} set {}}
+                {when "EN&A_T&!A_F&B_T&!B_F&!Y_F" start {} set {EN 1 A_T 1 B_T 1}}
+                {when "EN&!A_T&A_F&!B_T&B_F&!Y_T" start {} set {EN 1 A_F 1 B_F 1}}
+                {when "EN&!A_T&!A_F&!B_T&!B_F&!Y_T&!Y_F" start {} set {EN 1}}
+                {when "EN&!A_T&!A_F&!B_T&!B_F&Y_T&!Y_F" start {} set {EN 1}}
+                {when "EN&!A_T&!A_F&!B_T&!B_F&!Y_T&Y_F" start {} set {EN 1}}
+            }
+            hidden {
+                {pin A_T edge rise when "!EN" start {} set {}}
+                {pin A_T edge fall when "!EN" start {} set {A_T 1}}
+                {pin A_T edge rise when "EN&!B_T" start {} set {EN 1}}
+                {pin A_T edge fall when "EN&B_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {pin B_T edge rise when "!EN" start {} set {}}
+                {pin B_T edge fall when "!EN" start {} set {B_T 1}}
+                {pin B_T edge rise when "EN&!A_T" start {} set {EN 1}}
+                {pin B_T edge fall when "EN&A_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {pin A_F edge rise when "!EN" start {} set {}}
+                {pin A_F edge fall when "!EN" start {} set {A_F 1}}
+                {pin A_F edge rise when "EN&B_F" start {} set {EN 1 B_F 1}}
+                {pin A_F edge fall when "EN" start {} set {EN 1 A_F 1}}
+                {pin B_F edge rise when "!EN" start {} set {}}
+                {pin B_F edge fall when "!EN" start {} set {B_F 1}}
+                {pin B_F edge rise when "EN&A_F" start {} set {EN 1 A_F 1}}
+                {pin B_F edge fall when "EN" start {} set {EN 1 B_F 1}}
+                {pin EN edge rise when "!A_T&!A_F&!B_T&!B_F" start {} set {}}
+                {pin EN edge fall when "!A_T&!A_F&!B_T&!B_F" start {} set {EN 1}}
+            }
+        }
+    }
+
+    # Output pins, and the function or internal node of each
+    proc outputs {cell} {
+        set entry [get $cell]
+        if {[dict exists $entry outputs]} {
+            return [dict keys [dict get $entry outputs]]
+        }
+        list [dict get $entry output]
+    }
+
+    proc function {cell output} {
+        set entry [get $cell]
+        if {[dict exists $entry outputs]} {
+            return [dict get $entry outputs $output]
+        }
+        if {[dict exists $entry node]} {
+            return [dict get $entry node]
+        }
+        dict get $entry function
+    }
+
+    # The output an arc drives
+    proc target {cell arc} {
+        if {[dict exists $arc to]} {
+            return [dict get $arc to]
+        }
+        set outputs [outputs $cell]
+        if {[llength $outputs] != 1} {
+            error "cells: an arc of $cell names no output"
+        }
+        lindex $outputs 0
     }
 
     proc names {} {

@@ -9,13 +9,22 @@ namespace eval deck {
     variable settle_ns 1.5
     variable settle_ns_per_pf 25.0
 
-    proc levels {inputs start set} {
+    # Largest time step. Against 1 ps steps on the DRAND2_DOM_X1 A_T table,
+    # 5 ps moved slews by at most 1.1 % and delays by 0.1 % at a third of the run
+    # time.
+    variable step 5p
+
+    # A domino cell starts precharged, with every input low.
+    proc levels {cell start set} {
         set result {}
-        foreach pin $inputs {
-            if {![dict exists $start $pin]} {
+        foreach pin [cells::get $cell inputs] {
+            if {[dict exists $start $pin]} {
+                set first [dict get $start $pin]
+            } elseif {[cells::get $cell precharge] ne ""} {
+                set first 0
+            } else {
                 error "deck: no start level for $pin"
             }
-            set first [dict get $start $pin]
             set second $first
             if {[dict exists $set $pin]} {
                 set second [dict get $set $pin]
@@ -32,7 +41,6 @@ namespace eval deck {
         set vdd [cells::corner $corner vdd]
         set process [cells::corner $corner process]
         set inputs [cells::get $cell inputs]
-        set output [cells::get $cell output]
         set ports [cells::get $cell ports]
 
         set lines [list "* $cell, $corner" \
@@ -52,11 +60,13 @@ namespace eval deck {
                 {(tset+tedge)*1e-9} {${p}1*vdd} {t0*1e-9} {${p}1*vdd}\
                 {(t0+slew/0.6)*1e-9} {${p}2*vdd})"
         }
-        lappend lines "xdut [string tolower $ports] $cell" \
-            "cload [string tolower $output] 0 {load*1e-12}" \
-            ".param yset=0.5" \
-            ".nodeset v([string tolower $output])={yset*vdd}" \
-            ".control" "set num_threads=1"
+        lappend lines "xdut [string tolower $ports] $cell"
+        foreach output [cells::outputs $cell] {
+            set o [string tolower $output]
+            lappend lines "cload_$o $o 0 {load*1e-12}" ".param yset_$o=0.5" \
+                ".nodeset v($o)={yset_$o*vdd}"
+        }
+        lappend lines ".control" "set num_threads=1"
         return $lines
     }
 
@@ -90,30 +100,40 @@ namespace eval deck {
         variable ::cells::slews
         variable ::cells::loads
         variable t0
+        variable step
         variable settle_ns
         variable settle_ns_per_pf
         set vdd [cells::corner $corner vdd]
         set inputs [cells::get $cell inputs]
-        set output [string tolower [cells::get $cell output]]
+        set output [string tolower [cells::target $cell $arc]]
         set pin [dict get $arc pin]
         set p [string tolower $pin]
         set edge [dict get $arc edge]
         set out [dict get $arc out]
-        set levels [levels $inputs [dict get $arc start] [dict get $arc set]]
+        set levels [levels $cell [dict get $arc start] [dict get $arc set]]
         set half [expr {$vdd / 2.0}]
         set low [expr {$vdd * 0.2}]
         set high [expr {$vdd * 0.8}]
         lassign [expr {$out eq "rise" ? [list $low $high] : [list $high $low]}] from to
 
+        # The falling edge of a domino output follows a rise in the set phase,
+        # which needs as long to settle as the edge itself.
+        set lead 0
+        if {[cells::get $cell precharge] ne "" && $out eq "fall"} {
+            set lead $settle_ns_per_pf
+        }
+
         set lines [alter $inputs $levels $pin $edge]
         lappend lines "foreach s $slews" "foreach c $loads" \
             "alterparam slew=\$s" "alterparam load=\$c" \
-            "let tstop = ($t0 + \$s / 0.6 + $settle_ns + \$c * $settle_ns_per_pf) * 1e-9" \
-            "let tw = $t0 * 1e-9" \
-            "let tq = ($t0 - 0.5) * 1e-9" \
+            "let start = $t0 + \$c * $lead" \
+            "alterparam t0=\$&start" \
+            "let tstop = (start + \$s / 0.6 + $settle_ns + \$c * $settle_ns_per_pf) * 1e-9" \
+            "let tw = start * 1e-9" \
+            "let tq = (start - 0.5) * 1e-9" \
             "let tl = tstop - 0.2e-9" \
             "reset" \
-            "tran 1p \$&tstop" \
+            "tran 1p \$&tstop 0 $step" \
             "meas tran d trig v($p) val=$half [crossing $edge]=1 td=\$&tq\
                 targ v($output) val=$half [crossing $out]=1 td=\$&tq" \
             "meas tran tr trig v($output) val=$from [crossing $out]=1 td=\$&tq\
@@ -132,13 +152,23 @@ namespace eval deck {
         variable ::cells::slews
         variable ::cells::loads
         variable t0
+        variable step
         variable settle_ns
         set inputs [cells::get $cell inputs]
-        set output [string tolower [cells::get $cell output]]
         set pin [dict get $entry pin]
         set p [string tolower $pin]
-        set levels [levels $inputs [dict get $entry start] [dict get $entry set]]
+        set levels [levels $cell [dict get $entry start] [dict get $entry set]]
         set load [lindex $loads 0]
+        set finds {}
+        set values {}
+        set index 0
+        foreach output [cells::outputs $cell] {
+            set o [string tolower $output]
+            lappend finds "meas tran y0_$index find v($o) at=\$&tw" \
+                "meas tran y1_$index find v($o) at=\$&tl"
+            lappend values "y0_$index=\$&y0_$index" "y1_$index=\$&y1_$index"
+            incr index
+        }
 
         set lines [alter $inputs $levels $pin [dict get $entry edge]]
         lappend lines "alterparam load=$load" "foreach s $slews" "alterparam slew=\$s" \
@@ -147,15 +177,14 @@ namespace eval deck {
             "let tq = ($t0 - 0.5) * 1e-9" \
             "let tl = tstop - 0.2e-9" \
             "reset" \
-            "tran 1p \$&tstop" \
+            "tran 1p \$&tstop 0 $step" \
             "meas tran qdd integ i(vdd) from=\$&tw to=\$&tstop" \
             "meas tran qin integ i(v$p) from=\$&tw to=\$&tstop" \
             "meas tran i0 avg i(vdd) from=\$&tq to=\$&tw" \
             "meas tran i1 avg i(vdd) from=\$&tl to=\$&tstop" \
-            "meas tran y0 find v($output) at=\$&tw" \
-            "meas tran y1 find v($output) at=\$&tl" \
+            {*}$finds \
             "echo \"@point $tag \$s $load qdd=\$&qdd qin=\$&qin i0=\$&i0 i1=\$&i1\
-                y0=\$&y0 y1=\$&y1 t=\$&tw tstop=\$&tstop\"" \
+                [join $values] t=\$&tw tstop=\$&tstop\"" \
             "destroy all" "end"
         return $lines
     }
@@ -166,33 +195,78 @@ namespace eval deck {
     # leakage for microseconds.
     proc state {tag cell corner entry} {
         set inputs [cells::get $cell inputs]
-        set output [string tolower [cells::get $cell output]]
-        set levels [levels $inputs [dict get $entry start] [dict get $entry set]]
+        set levels [levels $cell [dict get $entry start] [dict get $entry set]]
         set words {}
         foreach name $inputs {
             lassign [dict get $levels $name] first second
             set p [string tolower $name]
             lappend words "${p}0=$second" "${p}1=$second" "${p}2=$second"
         }
-        lappend words "yset=[held [cells::get $cell output] [dict get $entry when]]"
+        set outputs {}
+        set index 0
+        foreach output [cells::outputs $cell] {
+            set o [string tolower $output]
+            lappend words "yset_$o=[held $cell $output [dict get $entry when]]"
+            lappend outputs "let y_$index = v($o)"
+            lappend values "y_$index=\$&y_$index"
+            incr index
+        }
         set sources [list "v(vdd) * vdd#branch"]
         foreach name $inputs {
             set p [string tolower $name]
             lappend sources "v($p) * v$p#branch"
         }
         return [list {*}[lmap word $words {string cat "alterparam " $word}] "reset" "op" \
-            "let pleak = -([join $sources { + }])" "let y = v($output)" \
-            "echo \"@point $tag 0 0 pleak=\$&pleak y=\$&y\"" \
+            "let pleak = -([join $sources { + }])" {*}$outputs \
+            "echo \"@point $tag 0 0 pleak=\$&pleak [join $values]\"" \
             "destroy all"]
     }
 
-    proc held {output when} {
-        foreach term [split $when &] {
-            switch -- [string trim $term] \
-                $output {return 1} \
-                "!$output" {return 0}
+    # Level of an output in a state: named in its condition, or else given by
+    # the inputs there.
+    proc held {cell output when} {
+        set terms [lmap term [split $when &] {string trim $term}]
+        if {$output in $terms} {
+            return 1
         }
-        error "deck: the state $when does not give $output"
+        if {"!$output" in $terms} {
+            return 0
+        }
+        if {[cells::get $cell node] ne ""} {
+            error "deck: the state $when does not give $output"
+        }
+        set levels {}
+        foreach input [cells::get $cell inputs] {
+            if {$input in $terms} {
+                dict set levels $input 1
+            } elseif {"!$input" in $terms} {
+                dict set levels $input 0
+            } else {
+                error "deck: the state $when does not give $output"
+            }
+        }
+        set value [logic [cells::function $cell $output] $levels]
+        if {!$value && [cells::get $cell precharge] ne ""
+                && ![logic [cells::get $cell precharge] $levels]} {
+            error "deck: the state $when does not give $output, which a domino cell holds"
+        }
+        return $value
+    }
+
+    # A Liberty function of 0/1 levels, with ! & | ^ and parentheses
+    proc logic {function levels} {
+        set expression $function
+        if {![regexp {^[A-Za-z0-9_!&|^() ]+$} $expression]} {
+            error "deck: cannot evaluate '$function'"
+        }
+        dict for {name level} $levels {
+            set expression [regsub -all "\\m$name\\M" $expression $level]
+        }
+        if {[regexp {[A-Za-z_]} $expression]} {
+            error "deck: '$function' names a pin with no level"
+        }
+        set expression [string map {& && | ||} $expression]
+        expr "($expression) ? 1 : 0"
     }
 
     # DECKS

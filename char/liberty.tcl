@@ -132,16 +132,22 @@ namespace eval liberty {
         return $senses
     }
 
-    proc output {cell data} {
-        set output [cells::get $cell output]
+    proc output {cell data output} {
         set lines [list "    pin ($output) \{" "      direction : output;"]
         if {[cells::get $cell node] ne ""} {
             lappend lines "      internal_node : \"[cells::get $cell node]\";" \
                 "      state_function : \"[cells::get $cell node]\";"
         } else {
-            lappend lines "      function : \"[cells::get $cell function]\";"
+            lappend lines "      function : \"[cells::function $cell $output]\";"
         }
         lappend lines "      max_capacitance : [lindex $::cells::loads end];"
+        set mine {}
+        foreach arc [dict get $data arcs] {
+            if {[cells::target $cell $arc] eq $output} {
+                lappend mine $arc
+            }
+        }
+        dict set data arcs $mine
         dict for {key arcs} [groups [dict get $data arcs]] {
             lassign $key pin when
             lappend lines "      timing () \{" "        related_pin : \"$pin\";" \
@@ -229,8 +235,8 @@ namespace eval liberty {
         foreach pin [cells::get $cell ports] {
             if {$pin in [cells::get $cell inputs]} {
                 lappend lines {*}[input $cell $data $pin]
-            } elseif {$pin eq [cells::get $cell output]} {
-                lappend lines {*}[output $cell $data]
+            } elseif {$pin in [cells::outputs $cell]} {
+                lappend lines {*}[output $cell $data $pin]
             }
         }
         lappend lines "  \}"

@@ -104,7 +104,9 @@ namespace eval char {
         incr running -1
         if {[llength $queue] > 0} {
             set queue [lassign $queue next]
-            start $next
+            if {[catch {start $next} message]} {
+                lappend failed [list $next $message]
+            }
         }
     }
 
@@ -164,10 +166,15 @@ namespace eval char {
         if {[llength [cells::get $cell hidden]] > 0} {
             set result [log $corner $cell hidden]
         }
+        set outputs [cells::outputs $cell]
+        set levels {}
+        for {set index 0} {$index < [llength $outputs]} {incr index} {
+            lappend levels y0_$index y1_$index
+        }
         foreach entry [cells::get $cell hidden] {
             set points [spice::points $result hidden$number [llength $slews] \
-                {qdd qin i0 i1 y0 y1 t tstop}]
-            set table [tables::hidden $points $slews $vdd [dict get $entry edge]]
+                [list qdd qin i0 i1 {*}$levels t tstop]]
+            set table [tables::hidden $points $slews $vdd [dict get $entry edge] [llength $outputs]]
             lappend hidden [dict merge $entry [dict remove $table caps]]
             gather caps $entry [dict get $table caps]
             incr number
@@ -176,9 +183,10 @@ namespace eval char {
         set states {}
         set result [log $corner $cell states]
         set number 0
+        set keys [list pleak {*}[lmap output $outputs {string cat y_ [lsearch $outputs $output]}]]
         foreach entry [cells::get $cell states] {
-            set point [lindex [spice::points $result state$number 1 {pleak y}] 0]
-            set held [deck::held [cells::get $cell output] [dict get $entry when]]
+            set point [lindex [spice::points $result state$number 1 $keys] 0]
+            set held [lmap output $outputs {deck::held $cell $output [dict get $entry when]}]
             lappend states [list when [dict get $entry when] \
                 value [tables::leakage $point $vdd $held]]
             incr number

@@ -29,7 +29,7 @@ namespace eval spice {
             lassign $fields - tag slew load
             set point [dict create s [value $path $number s $slew] c [value $path $number c $load]]
             foreach field [lrange $fields 4 end] {
-                if {![regexp {^([a-z][a-z0-9]*)=(.*)$} $field - key text]} {
+                if {![regexp {^([a-z][a-z0-9_]*)=(.*)$} $field - key text]} {
                     error "spice: $path:$number: garbled field '$field'"
                 }
                 dict set point $key [value $path $number $key $text]

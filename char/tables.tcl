@@ -65,15 +65,17 @@ namespace eval tables {
     }
 
     # An input edge that must leave the output where it was.
-    proc hidden {points slews vdd edge} {
+    proc hidden {points slews vdd edge {outputs 1}} {
         set power {}
         set caps {}
         foreach slew $slews {
             set point [find $points $slew [dict get [lindex $points 0] c]]
-            set y0 [dict get $point y0]
-            set y1 [dict get $point y1]
-            if {abs($y1 - $y0) > 0.1 * $vdd} {
-                error "tables: output moved from $y0 to $y1 on a hidden edge"
+            for {set index 0} {$index < $outputs} {incr index} {
+                set y0 [dict get $point y0_$index]
+                set y1 [dict get $point y1_$index]
+                if {abs($y1 - $y0) > 0.1 * $vdd} {
+                    error "tables: output $index moved from $y0 to $y1 on a hidden edge"
+                }
             }
             lappend power [expr {[energy $point $vdd] * 1e12}]
             lappend caps [list $slew [dict get $point c] [capacitance $point $vdd $edge]]
@@ -81,10 +83,15 @@ namespace eval tables {
         dict create power $power caps $caps
     }
 
+    # Held levels are given output by output, as y_0, y_1, ...
     proc leakage {point vdd held} {
-        set y [dict get $point y]
-        if {abs($y - $held * $vdd) > 0.1 * $vdd} {
-            error "tables: output at $y V, not the state's level"
+        set index 0
+        foreach level $held {
+            set y [dict get $point y_$index]
+            if {abs($y - $level * $vdd) > 0.1 * $vdd} {
+                error "tables: output $index at $y V, not the state's level"
+            }
+            incr index
         }
         set power [dict get $point pleak]
         if {$power <= 0} {

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {cells liberty} {
+foreach part {cells deck liberty} {
     source [file join $root char $part.tcl]
 }
 
@@ -97,35 +97,35 @@ namespace eval verilog {
 
     # SPECIFY
     # Delays are read at the stated index point of the typical corner. Where
-    # several conditions give one edge of a path, the slowest is written.
-    proc delays {cell} {
+    # several conditions give one edge of a path, the slowest is written. A
+    # domino input has only the rising edge, and the path carries it for both.
+    proc delays {cell output} {
         variable slew
         variable load
-        set output ""
         set paths {}
-        foreach pin [liberty::children $cell pin] {
-            if {[liberty::attribute $pin direction] ne "output"} {
-                continue
-            }
-            set output [lindex [dict get $pin args] 0]
-            foreach timing [liberty::children $pin timing] {
-                set related [liberty::attribute $timing related_pin]
-                foreach table [dict get $timing groups] {
-                    switch -- [dict get $table type] {
-                        cell_rise {set edge rise}
-                        cell_fall {set edge fall}
-                        default {continue}
-                    }
-                    set delay [liberty::lookup $table $slew $load]
-                    if {![dict exists $paths $related $edge]
-                            || $delay > [dict get $paths $related $edge]} {
-                        dict set paths $related $edge $delay
-                    }
+        set pin [liberty::child $cell pin $output]
+        foreach timing [liberty::children $pin timing] {
+            set related [liberty::attribute $timing related_pin]
+            foreach table [dict get $timing groups] {
+                switch -- [dict get $table type] {
+                    cell_rise {set edge rise}
+                    cell_fall {set edge fall}
+                    default {continue}
+                }
+                set delay [liberty::lookup $table $slew $load]
+                if {![dict exists $paths $related $edge]
+                        || $delay > [dict get $paths $related $edge]} {
+                    dict set paths $related $edge $delay
                 }
             }
         }
+        set name [lindex [dict get $cell args] 0]
         set lines {}
         dict for {related edges} $paths {
+            if {![dict exists $edges fall] && [dict exists $edges rise]
+                    && [precharge $name] ne ""} {
+                dict set edges fall [dict get $edges rise]
+            }
             foreach edge {rise fall} {
                 if {![dict exists $edges $edge]} {
                     error "verilog: no cell_$edge from $related to $output"
@@ -134,6 +134,69 @@ namespace eval verilog {
             lappend lines [format "    (%s => %s) = (%.3f, %.3f);" $related $output \
                 [dict get $edges rise] [dict get $edges fall]]
         }
+        return $lines
+    }
+
+    # DOMINO
+    proc precharge {name} {
+        if {$name ni [cells::names]} {
+            return ""
+        }
+        cells::get $name precharge
+    }
+
+    # Pins named in a function, in the cell's input order
+    proc support {inputs functions} {
+        set names {}
+        foreach function $functions {
+            lappend names {*}[regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
+        }
+        lmap input $inputs {expr {$input in $names ? $input : [continue]}}
+    }
+
+    # Next state of a domino output: low while precharged, set where its
+    # function holds, otherwise kept.
+    proc evaluate {precharge function pins values state} {
+        set levels {}
+        foreach pin $pins value $values {
+            dict set levels $pin $value
+        }
+        if {[deck::logic $precharge $levels]} {
+            return 0
+        }
+        if {[deck::logic $function $levels]} {
+            return 1
+        }
+        return $state
+    }
+
+    proc domino {name pins precharge function} {
+        set lines [list "primitive $name (Q, [join $pins {, }]);" \
+            "  output Q;" "  reg Q;" "  input [join $pins {, }];" "  table"]
+        set all {{}}
+        for {set i 0} {$i <= [llength $pins]} {incr i} {
+            set grown {}
+            foreach partial $all {
+                foreach level {0 1 x} {
+                    lappend grown [linsert $partial end $level]
+                }
+            }
+            set all $grown
+        }
+        foreach entry $all {
+            set values [lrange $entry 0 end-1]
+            set state [lindex $entry end]
+            set results {}
+            foreach choice [expand $entry] {
+                lappend results [evaluate $precharge $function $pins \
+                    [lrange $choice 0 end-1] [lindex $choice end]]
+            }
+            set results [lsort -unique $results]
+            if {[llength $results] == 1} {
+                lappend lines "    [join $values { }] : $state : [lindex $results 0] ;"
+            }
+        }
+        lappend lines "  endtable" "endprimitive"
         return $lines
     }
 
@@ -149,30 +212,46 @@ namespace eval verilog {
                 default {error "verilog: $name pin $pinname is neither input nor output"}
             }
         }
-        if {[llength $outputs] != 1} {
-            error "verilog: $name has [llength $outputs] outputs"
+        if {[llength $outputs] == 0} {
+            error "verilog: $name has no output"
         }
-        set output [lindex $outputs 0]
         set pins [concat $inputs $outputs]
         set lines [list "// $name, written by char/verilog.tcl from the typical Liberty." \
             "`timescale 1ns / 1ps" "" "`celldefine"]
 
         set statetables [liberty::children $cell statetable]
+        set precharge [precharge $name]
+        set body {}
         if {[llength $statetables] > 0} {
+            if {[llength $outputs] != 1} {
+                error "verilog: $name has a statetable and [llength $outputs] outputs"
+            }
+            set output [lindex $outputs 0]
             set table [lindex $statetables 0]
             if {[dict get $table args] ne [list [join $inputs " "] [lindex [dict get $table args] 1]]} {
                 error "verilog: $name statetable inputs are not its input pins"
             }
             lappend lines {*}[udp ${name}_state $inputs [liberty::attribute $table table]] ""
-            set body "  ${name}_state state ($output, [join $inputs {, }]);"
+            lappend body "  ${name}_state state ($output, [join $inputs {, }]);"
+        } elseif {$precharge ne ""} {
+            foreach output $outputs {
+                set function [liberty::attribute [liberty::child $cell pin $output] function]
+                set used [support $inputs [list $precharge $function]]
+                lappend lines {*}[domino ${name}_$output $used $precharge $function] ""
+                lappend body "  ${name}_$output rail_$output ($output, [join $used {, }]);"
+            }
         } else {
-            set function [liberty::attribute [liberty::child $cell pin $output] function]
-            set body "  assign $output = [expression $function];"
+            foreach output $outputs {
+                set function [liberty::attribute [liberty::child $cell pin $output] function]
+                lappend body "  assign $output = [expression $function];"
+            }
         }
 
         lappend lines "module $name ([join $pins {, }]);" \
-            "  input [join $inputs {, }];" "  output $output;" "" $body "" "  specify"
-        lappend lines {*}[delays $cell]
+            "  input [join $inputs {, }];" "  output [join $outputs {, }];" "" {*}$body "" "  specify"
+        foreach output $outputs {
+            lappend lines {*}[delays $cell $output]
+        }
         lappend lines "  endspecify" "endmodule" "`endcelldefine"
         return $lines
     }

@@ -36,7 +36,7 @@ proc grid {args} {
 
 proc edge {slew y0 y1} {
     dict create s $slew c 0.004 qdd -1e-15 qin -2.4e-15 i0 0.0 i1 0.0 \
-        y0 $y0 y1 $y1 t 0.0 tstop 1e-9
+        y0_0 $y0 y1_0 $y1 t 0.0 tstop 1e-9
 }
 
 # ENERGY
@@ -92,27 +92,46 @@ test tables-4.1 {output moved just under 10 % of VDD} -body {
 
 test tables-4.2 {output rose past 10 % of VDD} -body {
     tables::hidden [list [edge 0.1 0.0 0.05] [edge 0.2 0.0 0.121]] {0.1 0.2} 1.2 rise
-} -returnCodes error -match glob -result {tables: output moved from 0.0 to 0.121 *}
+} -returnCodes error -match glob -result {tables: output 0 moved from 0.0 to 0.121 *}
 
 test tables-4.3 {output fell past 10 % of VDD} -body {
     tables::hidden [list [edge 0.1 1.2 1.079] [edge 0.2 1.2 1.2]] {0.1 0.2} 1.2 rise
-} -returnCodes error -match glob -result {tables: output moved from 1.2 to 1.079 *}
+} -returnCodes error -match glob -result {tables: output 0 moved from 1.2 to 1.079 *}
+
+test tables-4.4 {second output of two moved past 10 % of VDD} -body {
+    set points [lmap point [list [edge 0.1 0.0 0.0] [edge 0.2 0.0 0.0]] {
+        dict merge $point {y0_1 1.2 y1_1 1.2}}]
+    lset points 1 [dict merge [lindex $points 1] {y1_1 1.05}]
+    tables::hidden $points {0.1 0.2} 1.2 rise 2
+} -returnCodes error -match glob -result {tables: output 1 moved from 1.2 to 1.05 *}
+
+test tables-4.5 {second output missing} -body {
+    tables::hidden [list [edge 0.1 0.0 0.0]] {0.1} 1.2 rise 2
+} -returnCodes error -match glob -result {*y0_1*}
 
 # LEAKAGE
+test tables-5.5 {two outputs held low and high} -body {
+    tables::leakage {pleak 5e-11 y_0 0.01 y_1 1.19} 1.2 {0 1}
+} -match near -result 50.0
+
+test tables-5.6 {second of two outputs at the wrong level} -body {
+    tables::leakage {pleak 5e-11 y_0 0.01 y_1 0.2} 1.2 {0 1}
+} -returnCodes error -match glob -result {tables: output 1 at 0.2 V*}
+
 test tables-5.1 {held high} -body {
-    tables::leakage {pleak 5e-11 y 1.19} 1.2 1
+    tables::leakage {pleak 5e-11 y_0 1.19} 1.2 1
 } -match near -result 50.0
 
 test tables-5.2 {output low in a high state} -body {
-    tables::leakage {pleak 5e-11 y 0.0} 1.2 1
-} -returnCodes error -match glob -result {tables: output at 0.0 V*}
+    tables::leakage {pleak 5e-11 y_0 0.0} 1.2 1
+} -returnCodes error -match glob -result {tables: output 0 at 0.0 V*}
 
 test tables-5.3 {output high in a low state} -body {
-    tables::leakage {pleak 5e-11 y 1.2} 1.2 0
-} -returnCodes error -match glob -result {tables: output at 1.2 V*}
+    tables::leakage {pleak 5e-11 y_0 1.2} 1.2 0
+} -returnCodes error -match glob -result {tables: output 0 at 1.2 V*}
 
 test tables-5.4 {negative power} -body {
-    tables::leakage {pleak -5e-11 y 1.2} 1.2 1
+    tables::leakage {pleak -5e-11 y_0 1.2} 1.2 1
 } -returnCodes error -match glob -result {tables: leakage power -5e-11 *}
 
 # PIN CAPACITANCE
