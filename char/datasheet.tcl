@@ -11,6 +11,17 @@ namespace eval datasheet {
         INV_X1     {summary "an inverter"}
         TAP        {summary "a tap cell with the NWell and substrate ties of a row" bench tap_rails tap 1}
         CEL2_SS_X1 {summary "a two-input C-element (semi-static, weak-inverter keeper)"}
+        CEL2_MAJ_X1 {
+            summary "a two-input C-element (Muller's majority gate with feedback)"
+            detail "A static complex gate computes `X = !(A*B + A*Y + B*Y)` and an inverter\
+                drives Y from X. The feedback from Y holds the state, so the cell has no keeper\
+                to overpower."
+        }
+        DRAND2_DOM_X1 {
+            summary "a dual-rail domino AND2"
+            detail "The pull-down is footed and sits in a ptap1 guard ring, and each dynamic\
+                node has a full keeper."
+        }
     }
 
     # SOURCES
@@ -48,7 +59,7 @@ namespace eval datasheet {
     proc grid {header rows} {
         set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
         foreach row $rows {
-            lappend lines "| [join $row { | }] |"
+            lappend lines "| [join [lmap cell $row {string map {| \\|} $cell}] { | }] |"
         }
         return $lines
     }
@@ -68,34 +79,42 @@ namespace eval datasheet {
         lindex [dict get $group args] 0
     }
 
-    proc output {cell} {
+    proc outputs {cell} {
+        set found {}
         foreach pin [liberty::children $cell pin] {
             if {[liberty::attribute $pin direction] eq "output"} {
-                return $pin
+                lappend found $pin
             }
         }
-        error "datasheet: [pinname $cell] has no output pin"
+        if {[llength $found] == 0} {
+            error "datasheet: [pinname $cell] has no output pin"
+        }
+        return $found
     }
 
     proc condition {group} {
         expr {[dict exists $group attributes when] ? [dict get $group attributes when] : ""}
     }
 
-    # Groups of one type under the output pin, by related pin and condition
-    proc arcs {cell type} {
+    # Groups of one type under an output pin, by related pin and condition
+    proc arcs {cell output type} {
         set arcs {}
-        foreach group [liberty::children [output $cell] $type] {
-            dict set arcs [list [liberty::attribute $group related_pin] [condition $group]] $group
+        foreach group [liberty::children [liberty::child $cell pin $output] $type] {
+            set key [list [liberty::attribute $group related_pin] [condition $group]]
+            if {[dict exists $arcs $key]} {
+                error "datasheet: [pinname $cell] has two $type groups on $output for $key"
+            }
+            dict set arcs $key $group
         }
         return $arcs
     }
 
     # One row per output edge of each arc, with its tables at the stated point
-    proc rows {cells type pattern tables scale format} {
+    proc rows {cells output type pattern tables scale format} {
         set slew [dict get $::cells::stated slew]
         set load [dict get $::cells::stated load]
         set rows {}
-        dict for {key group} [arcs [lindex $cells 1] $type] {
+        dict for {key group} [arcs [lindex $cells 1] $output $type] {
             foreach table [dict get $group groups] {
                 if {![regexp $pattern [dict get $table type] - edge]} {
                     continue
@@ -103,8 +122,8 @@ namespace eval datasheet {
                 set row [list [lindex $key 0] $edge [lindex $key 1]]
                 foreach name [string map [list EDGE $edge] $tables] {
                     foreach {corner cell} $cells {
-                        set what "[pinname $cell] $name from [lindex $key 0] at $corner"
-                        set arcs [arcs $cell $type]
+                        set what "[pinname $cell] $output $name from [lindex $key 0] at $corner"
+                        set arcs [arcs $cell $output $type]
                         if {![dict exists $arcs $key]
                                 || [set found [liberty::children [dict get $arcs $key] $name]] eq ""} {
                             error "datasheet: no $what"
@@ -117,7 +136,46 @@ namespace eval datasheet {
                 lappend rows $row
             }
         }
+        if {[llength $rows] == 0} {
+            error "datasheet: [pinname [lindex $cells 1]] has no $type tables on $output"
+        }
         return $rows
+    }
+
+    # Level of a Liberty function for the given pin levels
+    proc level {function levels} {
+        if {![regexp {^[A-Za-z0-9_!&|*+^() ]+$} $function]} {
+            error "datasheet: cannot evaluate '$function'"
+        }
+        set expression $function
+        dict for {pin value} $levels {
+            set expression [regsub -all "\\m$pin\\M" $expression $value]
+        }
+        if {[regexp {[A-Za-z_]} $expression]} {
+            error "datasheet: '$function' names a pin with no level"
+        }
+        expr "([string map {& && | || * && + ||} $expression]) ? 1 : 0"
+    }
+
+    # PRECHARGED CELLS
+    # The clock pin and the level at which the cell evaluates
+    proc clock {name} {
+        set precharge [cells::get $name precharge]
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $precharge - bar pin]} {
+            error "datasheet: cannot read the precharge condition '$precharge' of $name"
+        }
+        list $pin [expr {$bar eq "!"}]
+    }
+
+    # True and false rails among the pins, paired by their _T and _F suffixes
+    proc rails {pins} {
+        set pairs {}
+        foreach pin $pins {
+            if {[regexp {^(.*)_T$} $pin - stem] && "${stem}_F" in $pins} {
+                lappend pairs [list $pin ${stem}_F]
+            }
+        }
+        return $pairs
     }
 
     # SECTIONS
@@ -126,13 +184,21 @@ namespace eval datasheet {
         set sentence "$name is [dict get $descriptions $name summary]"
         set pins [lmap pin [liberty::children $cell pin] {pinname $pin}]
         if {[llength $pins] > 0} {
-            set output [pinname [output $cell]]
-            set inputs [lsearch -all -inline -not -exact $pins $output]
-            append sentence " with [expr {[llength $inputs] > 1 ? "inputs" : "input"}]\
-                [words $inputs] and output $output"
+            set outputs [lmap pin [outputs $cell] {pinname $pin}]
+            set inputs [lmap pin $pins {expr {$pin in $outputs ? [continue] : $pin}}]
+            append sentence " with [expr {[llength $inputs] > 1 ? "inputs" : "input"}] [words $inputs]"
+            if {[llength $outputs] > 1} {
+                append sentence ", and outputs [words $outputs]"
+            } else {
+                append sentence " and output $outputs"
+            }
+        }
+        append sentence .
+        if {[dict exists $descriptions $name detail]} {
+            append sentence " " [dict get $descriptions $name detail]
         }
         set width [dict get $size width]
-        set lines [list "# $name" "" "$sentence." "" "!\[$name layout\]($name.svg)" "" \
+        set lines [list "# $name" "" $sentence "" "!\[$name layout\]($name.svg)" "" \
             [format "The cell is %.2f x %.2f um (%d sites of %s) with an area of %.2f um2." \
                 $width [dict get $size height] [template::sites $width] $template::site \
                 [liberty::attribute $cell area]]]
@@ -148,16 +214,27 @@ namespace eval datasheet {
             [femto [dict get $::cells::stated load]] fF."
     }
 
-    proc function {cell} {
-        set output [output $cell]
-        set name [pinname $output]
+    proc function {name cell} {
+        if {[cells::get $name precharge] ne ""} {
+            return [domino $name $cell]
+        }
+        set outputs [outputs $cell]
         set statetables [liberty::children $cell statetable]
         if {[llength $statetables] == 0} {
-            return [list "## Function" "" "`$name = [liberty::attribute $output function]`"]
+            set lines [list "## Function"]
+            foreach output $outputs {
+                lappend lines "" "`[pinname $output] = [liberty::attribute $output function]`"
+            }
+            return $lines
         }
+        if {[llength $outputs] != 1} {
+            error "datasheet: $name has a statetable and more than one output"
+        }
+        set output [lindex $outputs 0]
+        set pin [pinname $output]
         lassign [dict get [lindex $statetables 0] args] inputs node
         if {[liberty::attribute $output state_function] ne $node} {
-            error "datasheet: $name is not the statetable node $node"
+            error "datasheet: $pin is not the statetable node $node"
         }
         set rows {}
         foreach row [split [liberty::attribute [lindex $statetables 0] table] ,] {
@@ -166,9 +243,73 @@ namespace eval datasheet {
             }
             lappend rows [string map {L 0 H 1 - x N holds} [linsert $levels end $next]]
         }
-        list "## Function" "" "$name is the state of the internal node $node. It follows the\
+        list "## Function" "" "$pin is the state of the internal node $node. It follows the\
             inputs when they agree and holds its last value otherwise." "" \
-            {*}[grid [linsert $inputs end "$name next"] $rows]
+            {*}[grid [linsert $inputs end "$pin next"] $rows]
+    }
+
+    # Each legal input set has every dual-rail pair null, true or false, and
+    # the outputs are read from the Liberty functions with the clock at its
+    # evaluate level.
+    proc domino {name cell} {
+        lassign [clock $name] clock evaluate
+        set outputs [lmap pin [outputs $cell] {pinname $pin}]
+        set inputs {}
+        foreach pin [liberty::children $cell pin] {
+            if {[pinname $pin] ni $outputs} {
+                lappend inputs [pinname $pin]
+            }
+        }
+        if {$clock ni $inputs} {
+            error "datasheet: $name precharges on $clock, which is not an input"
+        }
+        set data [lsearch -all -inline -not -exact $inputs $clock]
+        set pairs [rails $data]
+        set single [lmap pin $data {expr {$pin in [join $pairs] ? [continue] : $pin}}]
+        if {[llength $single] > 0} {
+            error "datasheet: [words $single] of $name [expr {[llength $single] > 1 ? "are" : "is"}]\
+                not on a dual rail"
+        }
+        set functions [lmap output $outputs {
+            liberty::attribute [liberty::child $cell pin $output] function
+        }]
+
+        set sets {{}}
+        foreach pair $pairs {
+            set sets [concat {*}[lmap partial $sets {
+                lmap levels {{0 0} {1 0} {0 1}} {concat $partial $levels}
+            }]]
+        }
+        set rows {}
+        foreach values $sets {
+            set levels [dict create $clock $evaluate]
+            foreach pin [join $pairs] value $values {
+                dict set levels $pin $value
+            }
+            set results {}
+            foreach output $outputs function $functions {
+                dict set results $output [level $function $levels]
+            }
+            foreach pair [rails $outputs] {
+                lassign $pair true false
+                if {[dict get $results $true] && [dict get $results $false]} {
+                    error "datasheet: $name raises both $true and $false for $levels"
+                }
+            }
+            lappend rows [concat $values [dict values $results]]
+        }
+
+        set high [expr {$evaluate ? "high" : "low"}]
+        set low [expr {$evaluate ? "low" : "high"}]
+        set ending [expr {$evaluate ? "falls" : "rises"}]
+        set equations [lmap output $outputs function $functions {string cat ` $output " = " $function `}]
+        list "## Function" "" "$clock $low precharges the dynamic nodes, so [words $outputs]\
+            [expr {[llength $outputs] > 1 ? "are" : "is"}] 0 (null). With $clock $high the cell\
+            evaluates, and each output rises once its function is true ([words $equations]). The\
+            output then holds until $clock $ending, even when the inputs return to null. Legal\
+            inputs never have both rails of a pair high, and they rise only while $clock is $high." \
+            "" "The table gives the outputs reached from precharge for each legal input set with\
+            $clock $high." "" {*}[grid [concat [join $pairs] $outputs] $rows]
     }
 
     proc pins {cells} {
@@ -191,66 +332,134 @@ namespace eval datasheet {
     }
 
     proc timing {top cells} {
-        set output [pinname [output [lindex $cells 1]]]
+        set outputs [lmap pin [outputs [lindex $cells 1]] {pinname $pin}]
+        set target [expr {[llength $outputs] > 1 ? "the output" : $outputs}]
         lassign [lmap name {input_threshold_pct_rise output_threshold_pct_rise \
             slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise} {
                 liberty::attribute $top $name
             }] input delay lower upper
-        list "## Timing" "" "Delay runs from $input % of the input to $delay % of $output, and\
-            transition is the $lower % to $upper % time of $output." "" \
-            {*}[grid [list From "$output edge" When {*}[columns Delay ps] {*}[columns Transition ps]] \
-                [rows $cells timing {^cell_(rise|fall)$} {cell_EDGE EDGE_transition} 1e3 %.1f]]
+        set lines [list "## Timing" "" "Delay runs from $input % of the input to $delay % of\
+            $target, and transition is the $lower % to $upper % time of $target."]
+        foreach output $outputs {
+            lappend lines "" {*}[grid \
+                [list From "$output edge" When {*}[columns Delay ps] {*}[columns Transition ps]] \
+                [rows $cells $output timing {^cell_(rise|fall)$} {cell_EDGE EDGE_transition} 1e3 %.1f]]
+        }
+        return $lines
     }
 
     # The characteriser's arc energy leaves out the C*VDD^2 that a rising
-    # output draws for its load, so a full cycle adds it back once.
+    # output draws for its load, so a full cycle adds it back once. A cycle
+    # pairs the rise and fall of one output, from the same input in a static
+    # cell and from the clock under the same condition in a precharged one.
     proc cycle {name corner} {
         set data [slurp build/char/$corner/$name.dict]
         set row [lsearch -real $::cells::slews [dict get $::cells::stated slew]]
         set column [lsearch -real $::cells::loads [dict get $::cells::stated load]]
         set vdd [dict get $data vdd]
         set load [expr {[dict get $::cells::stated load] * $vdd ** 2}]
-        set edges {}
+        set precharged [expr {[cells::get $name precharge] ne ""}]
+        if {$precharged} {
+            lassign [clock $name] clock evaluate
+            set rising [expr {$evaluate ? "rise" : "fall"}]
+        }
+
+        set pairs {}
         foreach arc [dict get $data arcs] {
             set energy [lindex [dict get $arc power] $row $column]
             if {$row < 0 || $column < 0 || ![string is double -strict $energy]} {
                 error "datasheet: $name.dict at $corner lacks the stated point"
             }
-            dict set edges [dict get $arc pin] [dict get $arc out] $energy
+            set output [cells::target $name $arc]
+            set out [dict get $arc out]
+            if {!$precharged} {
+                set key [list $output [dict get $arc pin]]
+            } elseif {[dict get $arc pin] ne $clock} {
+                continue
+            } elseif {([dict get $arc edge] eq $rising) != ($out eq "rise")} {
+                error "datasheet: $name.dict at $corner has a $out of $output on the wrong edge of $clock"
+            } else {
+                set key [list $output [dict get $arc when]]
+            }
+            if {[dict exists $pairs $key $out]} {
+                error "datasheet: $name.dict at $corner has two $out arcs for $key"
+            }
+            dict set pairs $key $out $energy
         }
+
+        set outputs [cells::outputs $name]
         set figures [list $corner [format %.2f $vdd] [format %.2f [expr {$load * 1e3}]]]
-        dict for {pin energy} $edges {
-            if {[dict size $energy] != 2 || [llength [dict get $data arcs]] != 2 * [dict size $edges]} {
-                error "datasheet: $name needs one rising and one falling arc from $pin at $corner"
+        set headers {}
+        dict for {key energy} $pairs {
+            lassign $key output from
+            if {[dict size $energy] != 2} {
+                error "datasheet: $name needs one rising and one falling arc of $output\
+                    for $from at $corner"
             }
             lappend figures [format %.2f [expr {([dict get $energy rise] \
                 + [dict get $energy fall] + $load) * 1e3}]]
+            if {$precharged} {
+                set label "Cycle of $output"
+                if {[llength [lsearch -all -index 0 [dict keys $pairs] $output]] > 1} {
+                    append label " when $from"
+                }
+            } elseif {[llength $outputs] > 1} {
+                set label "Cycle of $output by $from"
+            } else {
+                set label "Cycle by $from"
+            }
+            lappend headers "$label (fJ)"
         }
-        list [dict keys $edges] [llength [dict get $data hidden]] $figures
+        foreach output $outputs {
+            if {[lsearch -index 0 [dict keys $pairs] $output] < 0} {
+                error "datasheet: $name.dict at $corner has no cycle of $output"
+            }
+        }
+        list $headers [llength [dict get $data hidden]] $figures
     }
 
     proc energy {name cells} {
-        set output [pinname [output [lindex $cells 1]]]
+        set outputs [lmap pin [outputs [lindex $cells 1]] {pinname $pin}]
         set square "C\u00b7VDD\u00b2"
-        set cycles [lmap corner [dict keys $::cells::corners] {
-            lassign [cycle $name $corner] inputs hidden figures
-            set figures
-        }]
-        set lines [list "## Energy" "" "Internal energy of each arc, from the Liberty rise_power\
-            and fall_power tables, leaves out the energy that charges the load." "" \
-            {*}[grid [list From "$output edge" When {*}[columns Energy fJ]] \
-                [rows $cells internal_power {^(rise|fall)_power$} EDGE_power 1e3 %.2f]] "" \
-            "The energy drawn from VDD for one full cycle of $output (a rise and a fall) into\
-            [femto [dict get $::cells::stated load]] fF was computed from the characteriser's\
-            results as the internal energies of the rise and fall arcs from one input plus\
-            $square of the load."]
-        if {$hidden > 0} {
-            lappend lines "Input edges that leave $output where it is are not counted, and\
-                Liberty gives their energy as internal power on the input pins."
+        set load [femto [dict get $::cells::stated load]]
+        set cycles {}
+        foreach corner [dict keys $::cells::corners] {
+            lassign [cycle $name $corner] found hidden figures
+            if {[info exists headers] && $found ne $headers} {
+                error "datasheet: $name has different cycles at different corners"
+            }
+            set headers $found
+            lappend cycles $figures
         }
-        set header [list Corner "VDD (V)" "$square (fJ)" \
-            {*}[lmap pin $inputs {string cat "Cycle by " $pin " (fJ)"}]]
-        concat $lines [list ""] [grid $header $cycles]
+
+        set lines [list "## Energy" "" "Internal energy of each arc, from the Liberty rise_power\
+            and fall_power tables, leaves out the energy that charges the load."]
+        foreach output $outputs {
+            lappend lines "" {*}[grid [list From "$output edge" When {*}[columns Energy fJ]] \
+                [rows $cells $output internal_power {^(rise|fall)_power$} EDGE_power 1e3 %.2f]]
+        }
+        lappend lines ""
+        if {[cells::get $name precharge] ne ""} {
+            lassign [clock $name] clock evaluate
+            lassign [expr {$evaluate ? {rising falling} : {falling rising}}] rising falling
+            lappend lines "The energy drawn from VDD for one precharge-evaluate cycle of each rail\
+                into $load fF was computed from the characteriser's results as the internal\
+                energies of the evaluate arc ($clock $rising) and the precharge arc ($clock\
+                $falling) under the same condition plus $square of the load. The evaluate arc is\
+                characterised with the data inputs already high, so the cycle leaves out their\
+                own edges."
+        } else {
+            set what [expr {[llength $outputs] > 1 ? "each output" : $outputs}]
+            lappend lines "The energy drawn from VDD for one full cycle of $what (a rise and a\
+                fall) into $load fF was computed from the characteriser's results as the internal\
+                energies of the rise and fall arcs from one input plus $square of the load."
+        }
+        if {$hidden > 0} {
+            set what [expr {[llength $outputs] > 1 ? "move no output" : "leave $outputs where it is"}]
+            lappend lines "Input edges that $what are not counted, and Liberty gives their\
+                energy as internal power on the input pins."
+        }
+        concat $lines [list ""] [grid [list Corner "VDD (V)" "$square (fJ)" {*}$headers] $cycles]
     }
 
     proc leakage {cells} {
@@ -302,7 +511,7 @@ namespace eval datasheet {
         set logic [expr {[llength [liberty::children $first pin]] > 0}]
         set sections [list [heading $name $first $size]]
         if {$logic} {
-            lappend sections [function $first] [pins $found] \
+            lappend sections [function $name $first] [pins $found] \
                 [timing [lindex $libraries 1] $found] [energy $name $found] [leakage $found]
         } else {
             set sentence "$name has no logic and no pins other than [words [dict get $size pins]]."

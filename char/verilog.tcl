@@ -106,6 +106,9 @@ namespace eval verilog {
         set pin [liberty::child $cell pin $output]
         foreach timing [liberty::children $pin timing] {
             set related [liberty::attribute $timing related_pin]
+            if {![dict exists $paths $related]} {
+                dict set paths $related {}
+            }
             foreach table [dict get $timing groups] {
                 switch -- [dict get $table type] {
                     cell_rise {set edge rise}

@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. char verilog.tcl]
 
 set library [file join $here cases verilog cells.lib]
+set domino [file join $here cases verilog domino.lib]
 testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
 
 # SCRATCH FOLDER
@@ -13,8 +14,11 @@ file delete $scratch
 file mkdir $scratch
 
 # HELPERS
-proc written {cell} {
-    verilog::write $::library $::scratch [list $cell]
+proc written {cell {library ""}} {
+    if {$library eq ""} {
+        set library $::library
+    }
+    verilog::write $library $::scratch [list $cell]
     set channel [open [file join $::scratch $cell.v]]
     set text [read $channel]
     close $channel
@@ -22,18 +26,21 @@ proc written {cell} {
 }
 
 # Specify paths of a written cell as {from to rise fall ...}.
-proc paths {cell} {
+proc paths {cell {library ""}} {
     set found {}
     foreach {- from to rise fall} [regexp -all -inline \
-            {\((\w+) => (\w+)\) = \(([-0-9.eE+]+), ([-0-9.eE+]+)\);} [written $cell]] {
+            {\((\w+) => (\w+)\) = \(([-0-9.eE+]+), ([-0-9.eE+]+)\);} [written $cell $library]] {
         lappend found $from $to $rise $fall
     }
     return $found
 }
 
 # The table of one type for a related pin, looked up at the stated point.
-proc stated {cell pin type} {
-    set group [liberty::child [liberty::parse $::library] cell $cell]
+proc stated {cell pin type {library ""}} {
+    if {$library eq ""} {
+        set library $::library
+    }
+    set group [liberty::child [liberty::parse $library] cell $cell]
     foreach output [liberty::children $group pin] {
         foreach timing [liberty::children $output timing] {
             if {[liberty::attribute $timing related_pin] ne $pin} continue
@@ -81,6 +88,116 @@ proc outcome {a b state} {
         return absent
     }
     dict get $rows "$a $b $state"
+}
+
+# Rows of one rail primitive in a model, as {inputs state} -> next.
+proc rail {text output} {
+    set body ""
+    foreach part [split [string map {endprimitive \x01} $text] \x01] {
+        if {[string first "primitive DRAND2_DOM_X1_$output " $part] >= 0} {
+            set body $part
+        }
+    }
+    if {$body eq ""} {
+        error "no primitive for $output"
+    }
+    set rows {}
+    foreach {- inputs state next} [regexp -all -inline -line \
+            {^\s*([01x](?: [01x])*) : ([01x]) : ([01x]) ;$} $body] {
+        dict set rows "$inputs $state" $next
+    }
+    return $rows
+}
+
+proc settles {output inputs state} {
+    set rows [rail [written DRAND2_DOM_X1 $::domino] $output]
+    if {![dict exists $rows "$inputs $state"]} {
+        return absent
+    }
+    dict get $rows "$inputs $state"
+}
+
+# Next state of each rail for 0/1 levels, with the pins in primitive order
+proc trueRail {a b enable state} {
+    expr {!$enable ? 0 : ($a && $b) ? 1 : $state}
+}
+
+proc falseRail {a b enable state} {
+    expr {!$enable ? 0 : ($a || $b) ? 1 : $state}
+}
+
+# The full table a rule gives, keeping only rows where every 0/1 choice for
+# the x values agrees.
+proc closure {rule} {
+    set rows {}
+    foreach a {0 1 x} {
+        foreach b {0 1 x} {
+            foreach enable {0 1 x} {
+                foreach state {0 1 x} {
+                    set results {}
+                    foreach a1 [choices $a] {
+                        foreach b1 [choices $b] {
+                            foreach enable1 [choices $enable] {
+                                foreach state1 [choices $state] {
+                                    lappend results [$rule $a1 $b1 $enable1 $state1]
+                                }
+                            }
+                        }
+                    }
+                    set results [lsort -unique $results]
+                    if {[llength $results] == 1} {
+                        dict set rows "$a $b $enable $state" [lindex $results 0]
+                    }
+                }
+            }
+        }
+    }
+    return $rows
+}
+
+proc choices {value} {
+    expr {$value eq "x" ? {0 1} : [list $value]}
+}
+
+# Rows where two tables differ, as {key first second}
+proc differences {first second} {
+    set found {}
+    foreach key [lsort -unique [concat [dict keys $first] [dict keys $second]]] {
+        set one [expr {[dict exists $first $key] ? [dict get $first $key] : "absent"}]
+        set two [expr {[dict exists $second $key] ? [dict get $second $key] : "absent"}]
+        if {$one ne $two} {
+            lappend found [list $key $one $two]
+        }
+    }
+    return $found
+}
+
+proc model {} {
+    set channel [open [file join $::here .. views verilog DRAND2_DOM_X1.v]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs the hold testbench on a model and returns the number of checks and the
+# names of those that failed. A missing tool or any message on stderr is an
+# error, so the test fails rather than skips.
+proc simulate {path} {
+    set bench [file join $::here cases verilog drand2_hold_tb.v]
+    set binary [file join $::scratch drand2_hold.vvp]
+    file delete $binary
+    exec iverilog -gspecify -o $binary $path $bench
+    set checks 0
+    set failed {}
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[regexp {^(pass|FAIL) (\S+)} $line - outcome name]} {
+            incr checks
+            if {$outcome eq "FAIL"} {
+                lappend failed $name
+            }
+        }
+    }
+    list $checks $failed
 }
 
 # SPECIFY DELAYS
@@ -142,6 +259,92 @@ test verilog-3.5 {unknown input on a high state reads x} -body {
     list [outcome x 0 1] [outcome 0 x 1]
 } -result {absent absent}
 
+# DOMINO RAILS
+test verilog-6.1 {each rail takes the pins of its function and EN} -body {
+    regexp -all -inline {DRAND2_DOM_X1_\w+ rail_\w+ \([^)]*\);} [written DRAND2_DOM_X1 $domino]
+} -result {{DRAND2_DOM_X1_Y_T rail_Y_T (Y_T, A_T, B_T, EN);} {DRAND2_DOM_X1_Y_F rail_Y_F (Y_F, A_F, B_F, EN);}}
+
+test verilog-6.2 {true function with EN high sets the output} -body {
+    list [settles Y_T {1 1 1} 0] [settles Y_F {0 1 1} 0] [settles Y_F {1 0 1} 0] \
+        [settles Y_F {1 1 1} 0]
+} -result {1 1 1 1}
+
+test verilog-6.3 {false function with EN high holds the output} -body {
+    list [settles Y_T {0 0 1} 1] [settles Y_T {1 0 1} 1] [settles Y_T {0 1 1} 0] \
+        [settles Y_F {0 0 1} 1] [settles Y_F {0 0 1} 0]
+} -result {1 1 0 1 0}
+
+test verilog-6.4 {EN low clears the output from any state} -body {
+    list [settles Y_T {1 1 0} 1] [settles Y_T {1 1 0} x] [settles Y_F {1 1 0} 1] \
+        [settles Y_F {0 1 0} x]
+} -result {0 0 0 0}
+
+test verilog-6.5 {unknown input that could set a low output is absent} -body {
+    list [settles Y_T {1 x 1} 0] [settles Y_T {x 1 1} 0] [settles Y_F {0 x 1} 0]
+} -result {absent absent absent}
+
+test verilog-6.6 {unknown EN on a high or set output is absent} -body {
+    list [settles Y_T {0 0 x} 1] [settles Y_T {1 1 x} 0] [settles Y_F {0 1 x} x]
+} -result {absent absent absent}
+
+test verilog-6.7 {held unknown state is absent} -body {
+    list [settles Y_T {0 0 1} x] [settles Y_F {0 0 1} x]
+} -result {absent absent}
+
+test verilog-6.8 {unknown values that cannot change the result are written} -body {
+    list [settles Y_T {x x 0} 1] [settles Y_T {0 x 1} 1] [settles Y_T {0 0 x} 0] \
+        [settles Y_F {1 x 1} x] [settles Y_F {x 1 1} 0]
+} -result {0 1 0 1 1}
+
+test verilog-6.9 {whole tables match the rail rules} -body {
+    set text [written DRAND2_DOM_X1 $domino]
+    list [differences [rail $text Y_T] [closure trueRail]] \
+        [differences [rail $text Y_F] [closure falseRail]]
+} -result {{} {}}
+
+# Both rail functions contain EN, so only a function without it shows the
+# precharge taking priority.
+test verilog-6.10 {precharge beats a true function} -body {
+    set lines [verilog::domino RAW {A B EN} !EN A&B]
+    lmap row {{1 1 0 : 0} {1 1 0 : 1} {1 1 0 : x} {1 1 1 : 0}} {
+        set found [lsearch -inline -glob $lines "    $row : ? ;"]
+        expr {$found eq "" ? "absent" : [string index $found end-2]}
+    }
+} -result {0 0 0 1}
+
+# The rails come from the functions and precharge alone, so the committed
+# model, written from the characterised Liberty, must carry the same tables.
+test verilog-6.11 {committed model has the same rails} -body {
+    set text [written DRAND2_DOM_X1 $domino]
+    list [differences [rail $text Y_T] [rail [model] Y_T]] \
+        [differences [rail $text Y_F] [rail [model] Y_F]]
+} -result {{} {}}
+
+# DOMINO DELAYS
+test verilog-7.1 {domino paths} -body {
+    paths DRAND2_DOM_X1 $domino
+} -result {A_T Y_T 0.122 0.122 B_T Y_T 0.222 0.222 EN Y_T 0.322 0.422 A_F Y_F 0.522 0.522 B_F Y_F 0.622 0.622 EN Y_F 0.722 0.822}
+
+test verilog-7.2 {rising-only inputs carry the rise table on both edges} -body {
+    set wrong {}
+    foreach {from to rise fall} [paths DRAND2_DOM_X1 $domino] {
+        if {$from eq "EN"} continue
+        set expected [stated DRAND2_DOM_X1 $from cell_rise $domino]
+        if {abs($rise - $expected) > 5e-4 || abs($fall - $expected) > 5e-4} {
+            lappend wrong "$from $rise $fall $expected"
+        }
+    }
+    return $wrong
+} -result {}
+
+test verilog-7.3 {domino input without cell_rise} -body {
+    written DRAND2_DOM_X1 [file join $here cases verilog domino_norise.lib]
+} -returnCodes error -result {verilog: no cell_rise from A_T to Y_T}
+
+test verilog-7.4 {timing group with transitions but no delay tables} -body {
+    written DRAND2_DOM_X1 [file join $here cases verilog domino_notables.lib]
+} -returnCodes error -result {verilog: no cell_rise from A_T to Y_T}
+
 # EXPRESSIONS
 test verilog-4.1 {operators} -body {
     list [verilog::expression {!(A&B)|C}] [verilog::expression {!A*B+C}]
@@ -154,6 +357,28 @@ foreach cell {INV_X1 CEL2_X1} number {1 2} {
         exec iverilog -o /dev/null [file join $scratch $cell.v]
     } -result {}
 }
+
+# The hold testbench must pass on the committed model and must catch a model
+# without state, which drops the rails as soon as the inputs return to null.
+test verilog-8.1 {committed DRAND2_DOM_X1 holds its outputs in Icarus} -body {
+    simulate [file join $here .. views verilog DRAND2_DOM_X1.v]
+} -result {25 {}}
+
+test verilog-8.2 {combinational model fails exactly the hold checks} -body {
+    set path [file join $scratch DRAND2_DOM_X1_comb.v]
+    set channel [open $path w]
+    puts $channel [join {
+        "`timescale 1ns / 1ps"
+        "module DRAND2_DOM_X1 (A_T, A_F, B_T, B_F, EN, Y_T, Y_F);"
+        "  input A_T, A_F, B_T, B_F, EN;"
+        "  output Y_T, Y_F;"
+        "  assign Y_T = EN & A_T & B_T;"
+        "  assign Y_F = EN & (A_F | B_F);"
+        "endmodule"
+    } \n]
+    close $channel
+    simulate $path
+} -result {25 {true.hold false_a.hold false_b.hold false_ab.hold early.hold}}
 
 cleanupTests
 file delete -force $scratch
