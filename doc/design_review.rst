@@ -8,9 +8,10 @@ only with a concrete case that fails. Every finding was checked against the kit'
 
 We keep each finding here with the fix now in the plan and the test or run that covers it. Rows 1
 to 9 come from that reading of the plan. Row 10 was raised later by a user of the library. Today
-the project has the cell template, the schematics and layouts of INV_X1, TAP and CEL2_SS_X1, their
-characterisation with Liberty at both corners, Verilog models and datasheets, and a CI run of
-``signoff run`` on the birch configuration. Most covering tests belong to parts that are not built
+the project has the cell template, the schematics and layouts of the five central cells (INV_X1,
+TAP, CEL2_SS_X1, CEL2_MAJ_X1 and DRAND2_DOM_X1), their characterisation with Liberty at both
+corners, Verilog models and datasheets, and a CI run of ``signoff run`` on the birch
+configuration. Most covering tests belong to parts that are not built
 yet, and the table says so where that is the case. Every such part is listed in the pending list
 under a plan key (the plan, Open items).
 
@@ -48,8 +49,10 @@ under a plan key (the plan, Open items).
      - Each rail gets a full keeper, and the precharge PMOS overpowers the keeper NMOS at ss. The
        hold bench adds a 100 us phase with the inputs null and EN high (the plan, Specification
        rows).
-     - The drand2_hold and drxor2_hold rows at both corners. Not built yet, because neither the
-       domino cells nor their benches exist.
+     - The drand2_hold and drxor2_hold rows at both corners. DRAND2_DOM_X1 is drawn with a full
+       keeper on each rail, and its slow-corner EN fall arc (precharge against the keeper NMOS)
+       passes ``signoff``'s arcs and logic checks. The hold benches and DRXOR2_DOM_X1 are not
+       built yet.
    * - 4
      - Domino models taken from the combinational Liberty function return S, CO and Z to null in
        Icarus once the operands go null with EN high, so DONE falls early. ngspice holds them, and
@@ -57,7 +60,9 @@ under a plan key (the plan, Open items).
      - High
      - The domino cells get sequential UDP models that evaluate once. The adder bench samples after
        each of the four phases (the plan, Flow of one cell and Block).
-     - adder4_match, and an Icarus test that lowers the inputs with EN high. Neither is built yet.
+     - adder4_match, and an Icarus test that lowers the inputs with EN high. The Icarus test runs
+       the committed DRAND2_DOM_X1 model in ``tests/verilog.test`` and fails a combinational model
+       of the same cell. adder4_match is not built yet.
    * - 5
      - A missed stretch target (cel2_energy_saving at 7 %) makes no failing item, so its row under a
        sign-off key is stale and fails the run. Rows naming cells not yet configured fail the same
@@ -74,7 +79,9 @@ under a plan key (the plan, Open items).
      - Medium
      - DT and DF carry plain Metal1 labels in the top cell, neither ports nor LEF pins. The patch
        cuts the keeper's output contact, so both hold phases fail (the plan, Circuits and Faults).
-     - The drand2_keeper_cut and drxor2_keeper_cut fault entries. Not built yet.
+     - The drand2_keeper_cut and drxor2_keeper_cut fault entries. DRAND2_DOM_X1 carries the DT and
+       DF labels, which the extracted netlist keeps as ``dt`` and ``df``. The fault entries are not
+       built yet, because the hold bench they must fail is not.
    * - 7
      - CEL2_SS_X1 and CEL2_MAJ_X1 hold for every d ≥ 0, and the naive race closes within about
        12 ps of d = 0. A bisection that starts at 0 therefore returns an artefact instead of

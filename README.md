@@ -46,10 +46,13 @@ Makefile sets `PDK=ihp-sg13g2`. xschem needs `$HOME/.xschem`, which the Makefile
 | INV_X1 | Y = !A | 3 | 7.26 |
 | TAP | NWell and substrate ties | 2 | 4.84 |
 | CEL2_SS_X1 | C-element, semi-static, weak-inverter keeper | 6 | 14.52 |
+| CEL2_MAJ_X1 | C-element as a majority gate with feedback | 8 | 19.35 |
+| DRAND2_DOM_X1 | dual-rail domino AND2, footed, full keeper on each rail | 21 | 50.80 |
 
 The areas are the `area_um2` figures of `signoff run signoff/birch.toml` on the cells as now
 drawn. Every cell is tapless except TAP, which a row needs at both ends and at most every 80
-sites.
+sites. DRAND2_DOM_X1 ties the substrate itself through the ptap1 guard ring round its N devices,
+but its NWell still needs a TAP in the row.
 
 ## Views
 
@@ -68,8 +71,8 @@ The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, th
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
 with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
-18 processes, which ran in 175 s on two cores in the CI run of commit 5ef4b56 (the whole CI run
-took 3 min 31 s).
+54 processes, which ran in 292 s on two cores in a CI run of the domino branch before its views
+were committed.
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to
@@ -82,8 +85,20 @@ took 3 min 31 s).
   holds, and counts the power of every source (the inputs' gate leakage too).
 - Pin capacitance is the charge drawn from the input source over the swing, at slew 0.1 ns and
   1 fF, the mean over the cell's runs of that edge.
-- CEL2_SS_X1 uses a `statetable` with the internal node IQ, and every arc has a `when` on the other
-  input. Its Verilog model is a UDP generated from that statetable.
+- CEL2_SS_X1 and CEL2_MAJ_X1 use a `statetable` with the internal node IQ, and every arc has a
+  `when` on the other input. Their Verilog models are UDPs generated from that statetable.
+- DRAND2_DOM_X1 is configured for `signoff` with `precharge = "!EN"` and
+  `legal = "!(A_T & A_F) & !(B_T & B_F)"`. Liberty gives Y_T = EN&A_T&B_T and Y_F = EN&(A_F|B_F)
+  with rising arcs from the data inputs, rising (evaluate) and falling (precharge) arcs from EN,
+  and six leakage states, three of them with EN high and the inputs back at null. Every run starts
+  precharged with all inputs low. Its Verilog model has one sequential UDP for each output, low
+  while EN is low and otherwise set by its function or held, so it evaluates once like the
+  circuit. `tests/verilog.test` runs the committed model in Icarus, lowers the inputs to null with
+  EN high and checks that both outputs hold.
+- A falling domino edge follows an evaluation in the set phase of its run, so the measured edge
+  starts 25 ns per pF of load later, time enough for the output to settle.
+- Transients take steps of at most 5 ps. Against 1 ps steps on one DRAND2_DOM_X1 table this moved
+  slews by at most 1.1 % and delays by 0.1 %, and it cut the run time to a third.
 - Verilog specify delays and the datasheet tables are read at the stated point, slew 0.1 ns and
   load 12 fF, of the typical Liberty. Where several conditions give one edge, the slower is taken.
 
@@ -93,6 +108,17 @@ arcs checks, and its row `tap_rails` bounds the DC current between the rails at 
 `char/crosscheck.tcl` runs INV_X1 through one cycle of A into 5 fF and compares the energy drawn
 from VDD with C·VDD² plus the rise and fall internal energies of the typical Liberty, interpolated
 at that load. CI fails when they differ by more than 10 %.
+
+## Faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project,
+rebuilds with the entry's own `make` targets (only the patched cell) and runs against the check
+that must fail.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| keeper_widened | CEL2_SS_X1 with both keepers 0.90 um wide, so the stack cannot flip them | logic |
+| drand2_swap | DRAND2_DOM_X1 with A_T and B_F exchanged in the schematic and the layout's pins | logic |
 
 ## Layout
 
@@ -117,6 +143,24 @@ Some of the PDK's rules shaped the template and the procedures beyond what the p
   from the poly (Gat.d), so a cut next to a narrower gate sits 0.14 um from it instead of 0.11.
 - The stretch area rows read a cell's drawn bounding box, NWell overhang included (10.77 um2 for
   INV_X1), while the kit's figures are cell boundaries.
+
+DRAND2_DOM_X1 needed more of the procedures:
+
+- Its guard ring runs round all N devices of the pull-down, 0.34 um from their diffusion, and its
+  lower side is the substrate tie under VSS that the row below shares. No poly may cross the ring,
+  so the N and P gates of a column are drawn apart and every gate inside the ring has its contact
+  just under the ring's top. The pins sit on track 5 over the ring.
+- Only one contact level fits inside the ring, and two poly pads need 0.48 um (Gat.b), so the bare
+  diffusions between the series devices are widened to that pitch. A row entry `|` breaks the
+  diffusion for the ring's sides, `.` leaves a column empty, `-` draws no diffusion, and the
+  `least` option widens a column.
+- The ring's pSD would end 0.21 um under the template's pSD edge (pSD.b), so a mask hint fills
+  that strip over the ring's top.
+- Both precharge PMOS share one poly bar under the DF strap. A false rail with one foot would need
+  its two parallel devices' source node joined across that strap, so each of A_F and B_F has its
+  own foot (MNF_F1 and MNF_F2) on a diffusion shared with DF.
+- DT and DF carry plain Metal1 labels, which are neither ports nor LEF pins, so that benches can
+  probe them in the extracted netlist.
 
 The design review of the plan, with the test or run that covers each finding, is kept in `doc/`
 under the title Design review, beside Benches not built yet, which holds the measurement rules of

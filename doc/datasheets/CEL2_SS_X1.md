@@ -23,7 +23,7 @@ Y is the state of the internal node IQ. It follows the inputs when they agree an
 
 | Pin | Direction | C typ (fF) | C slow (fF) | Max. load (fF) |
 |---|---|---|---|---|
-| A | input | 2.78 | 2.66 |  |
+| A | input | 2.77 | 2.66 |  |
 | B | input | 2.63 | 2.54 |  |
 | Y | output |  |  | 300 |
 
@@ -33,10 +33,10 @@ Delay runs from 50 % of the input to 50 % of Y, and transition is the 20 % to 80
 
 | From | Y edge | When | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) |
 |---|---|---|---|---|---|---|
-| A | rise | B | 130.1 | 189.5 | 68.9 | 106.4 |
-| A | fall | !B | 163.2 | 235.5 | 65.4 | 103.2 |
-| B | rise | A | 135.4 | 193.8 | 68.9 | 106.4 |
-| B | fall | !A | 169.0 | 239.0 | 65.4 | 103.2 |
+| A | rise | B | 130.1 | 189.5 | 69.0 | 106.5 |
+| A | fall | !B | 163.2 | 235.5 | 65.5 | 103.3 |
+| B | rise | A | 135.4 | 193.8 | 69.0 | 106.5 |
+| B | fall | !A | 169.0 | 238.9 | 65.5 | 103.3 |
 
 ## Energy
 
@@ -45,17 +45,17 @@ Internal energy of each arc, from the Liberty rise_power and fall_power tables, 
 | From | Y edge | When | Energy typ (fJ) | Energy slow (fJ) |
 |---|---|---|---|---|
 | A | rise | B | 7.12 | 5.68 |
-| A | fall | !B | 16.15 | 12.18 |
-| B | rise | A | 8.19 | 6.52 |
-| B | fall | !A | 15.80 | 11.89 |
+| A | fall | !B | 16.14 | 12.18 |
+| B | rise | A | 8.18 | 6.52 |
+| B | fall | !A | 15.79 | 11.88 |
 
 The energy drawn from VDD for one full cycle of Y (a rise and a fall) into 12 fF was computed from the characteriser's results as the internal energies of the rise and fall arcs from one input plus C·VDD² of the load.
 Input edges that leave Y where it is are not counted, and Liberty gives their energy as internal power on the input pins.
 
 | Corner | VDD (V) | C·VDD² (fJ) | Cycle by A (fJ) | Cycle by B (fJ) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 1.20 | 17.28 | 40.55 | 41.26 |
-| slow_1p08V_125C | 1.08 | 14.00 | 31.85 | 32.40 |
+| typ_1p20V_25C | 1.20 | 17.28 | 40.54 | 41.25 |
+| slow_1p08V_125C | 1.08 | 14.00 | 31.86 | 32.40 |
 
 ## Leakage
 

@@ -16,7 +16,7 @@ Figures are given at the corners typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 12
 
 | Pin | Direction | C typ (fF) | C slow (fF) | Max. load (fF) |
 |---|---|---|---|---|
-| A | input | 3.21 | 3.10 |  |
+| A | input | 3.21 | 3.09 |  |
 | Y | output |  |  | 300 |
 
 ## Timing
@@ -25,8 +25,8 @@ Delay runs from 50 % of the input to 50 % of Y, and transition is the 20 % to 80
 
 | From | Y edge | When | Delay typ (ps) | Delay slow (ps) | Transition typ (ps) | Transition slow (ps) |
 |---|---|---|---|---|---|---|
-| A | fall |  | 79.4 | 103.7 | 49.4 | 71.0 |
-| A | rise |  | 85.6 | 111.9 | 62.5 | 87.9 |
+| A | fall |  | 79.4 | 103.7 | 49.6 | 71.0 |
+| A | rise |  | 85.6 | 111.9 | 62.6 | 88.0 |
 
 ## Energy
 
@@ -35,13 +35,13 @@ Internal energy of each arc, from the Liberty rise_power and fall_power tables, 
 | From | Y edge | When | Energy typ (fJ) | Energy slow (fJ) |
 |---|---|---|---|---|
 | A | fall |  | -0.50 | -0.26 |
-| A | rise |  | 4.01 | 3.24 |
+| A | rise |  | 4.00 | 3.23 |
 
 The energy drawn from VDD for one full cycle of Y (a rise and a fall) into 12 fF was computed from the characteriser's results as the internal energies of the rise and fall arcs from one input plus C·VDD² of the load.
 
 | Corner | VDD (V) | C·VDD² (fJ) | Cycle by A (fJ) |
 |---|---|---|---|
-| typ_1p20V_25C | 1.20 | 17.28 | 20.79 |
+| typ_1p20V_25C | 1.20 | 17.28 | 20.78 |
 | slow_1p08V_125C | 1.08 | 14.00 | 16.97 |
 
 ## Leakage
