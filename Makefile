@@ -67,7 +67,7 @@ $(LIBS) &: $(LOGIC_CELLS:%=build/extracted/%.spice) $(CELLS:%=build/views/lef/%.
 # VERILOG
 verilog: $(LOGIC_CELLS:%=build/views/verilog/%.v)
 
-build/views/verilog/%.v: $(TYPICAL_LIB) char/verilog.tcl char/liberty.tcl char/cells.tcl
+build/views/verilog/%.v: $(TYPICAL_LIB) char/verilog.tcl char/liberty.tcl char/cells.tcl char/deck.tcl
 	tclsh char/verilog.tcl $(TYPICAL_LIB) $(@D) $*
 
 # DATASHEETS
@@ -77,7 +77,7 @@ build/views/doc/%.svg: build/gds/%.gds build/views/lef/%.lef char/picture.py
 	@mkdir -p $(@D)
 	klayout -zz -r char/picture.py -rd gds=$< -rd svg=$@
 
-build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl
+build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl char/deck.tcl
 	tclsh char/datasheet.tcl $(@D) $*
 
 # CROSS-CHECK

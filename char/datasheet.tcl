@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {char/cells char/liberty tech/template} {
+foreach part {char/cells char/deck char/liberty tech/template} {
     source [file join $root $part.tcl]
 }
 
@@ -142,21 +142,6 @@ namespace eval datasheet {
         return $rows
     }
 
-    # Level of a Liberty function for the given pin levels
-    proc level {function levels} {
-        if {![regexp {^[A-Za-z0-9_!&|*+^() ]+$} $function]} {
-            error "datasheet: cannot evaluate '$function'"
-        }
-        set expression $function
-        dict for {pin value} $levels {
-            set expression [regsub -all "\\m$pin\\M" $expression $value]
-        }
-        if {[regexp {[A-Za-z_]} $expression]} {
-            error "datasheet: '$function' names a pin with no level"
-        }
-        expr "([string map {& && | || * && + ||} $expression]) ? 1 : 0"
-    }
-
     # PRECHARGED CELLS
     # The clock pin and the level at which the cell evaluates
     proc clock {name} {
@@ -288,7 +273,7 @@ namespace eval datasheet {
             }
             set results {}
             foreach output $outputs function $functions {
-                dict set results $output [level $function $levels]
+                dict set results $output [deck::logic $function $levels]
             }
             foreach pair [rails $outputs] {
                 lassign $pair true false
