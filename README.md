@@ -71,8 +71,8 @@ The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, th
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
 with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
-54 processes, which ran in 292 s on two cores in a CI run of the domino branch before its views
-were committed.
+54 processes, which ran in 325 s on two cores in the CI run of commit 4b46f92 (characterisation
+stage 343 s, the whole CI run under 7 minutes).
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to
