@@ -183,7 +183,10 @@ namespace eval char {
         set states {}
         set result [log $corner $cell states]
         set number 0
-        set keys [list pleak {*}[lmap output $outputs {string cat y_ [lsearch $outputs $output]}]]
+        set keys pleak
+        for {set index 0} {$index < [llength $outputs]} {incr index} {
+            lappend keys y_$index
+        }
         foreach entry [cells::get $cell states] {
             set point [lindex [spice::points $result state$number 1 $keys] 0]
             set held [lmap output $outputs {deck::held $cell $output [dict get $entry when]}]

@@ -38,6 +38,16 @@ test spice-2.3 {value that is a word} -body {
     spice::read [input word_value]
 } -returnCodes error -match glob -result {spice: *: d is 'abc', not a number}
 
+test spice-1.5 {keys with an output index} -body {
+    set point [lindex [spice::points [spice::read [input two_outputs]] hidden0 1 \
+        {qdd qin i0 i1 y0_0 y1_0 y0_1 y1_1 t tstop}] 0]
+    list [dict get $point y1_0] [dict get $point y0_1]
+} -result {1.2e-6 9.4e-8}
+
+test spice-2.7 {key that starts with an underscore} -body {
+    spice::read [input underscore_first]
+} -returnCodes error -match glob -result {spice: *: garbled field '_y=1.2'}
+
 test spice-2.4 {field without =} -body {
     spice::read [input no_equals]
 } -returnCodes error -match glob -result {spice: *: garbled field 'd4.34729E-11'}
