@@ -21,7 +21,46 @@ namespace eval cells {
     # pin of the arc. A state is held for leakage. Hidden entries are input
     # edges that leave the outputs where they are. A domino cell starts
     # precharged with every input low, and its inputs only rise while EN is high.
-    variable cells {
+
+    # C-elements share their pins, statetable and runs.
+    variable celement {
+        ports {A B Y VDD VSS}
+        inputs {A B}
+        output Y
+        node IQ
+        table {
+            {L L - L}
+            {H H - H}
+            {L H - N}
+            {H L - N}
+        }
+        arcs {
+            {pin A edge rise out rise when "B" start {A 0 B 0} set {B 1}}
+            {pin A edge fall out fall when "!B" start {A 1 B 1} set {B 0}}
+            {pin B edge rise out rise when "A" start {A 0 B 0} set {A 1}}
+            {pin B edge fall out fall when "!A" start {A 1 B 1} set {A 0}}
+        }
+        states {
+            {when "!A&!B&!Y" start {A 0 B 0} set {}}
+            {when "A&B&Y" start {A 1 B 1} set {}}
+            {when "A&!B&!Y" start {A 0 B 0} set {A 1}}
+            {when "!A&B&!Y" start {A 0 B 0} set {B 1}}
+            {when "A&!B&Y" start {A 1 B 1} set {B 0}}
+            {when "!A&B&Y" start {A 1 B 1} set {A 0}}
+        }
+        hidden {
+            {pin A edge rise when "!B&!Y" start {A 0 B 0} set {}}
+            {pin A edge fall when "!B&!Y" start {A 0 B 0} set {A 1}}
+            {pin A edge rise when "B&Y" start {A 1 B 1} set {A 0}}
+            {pin A edge fall when "B&Y" start {A 1 B 1} set {}}
+            {pin B edge rise when "!A&!Y" start {A 0 B 0} set {}}
+            {pin B edge fall when "!A&!Y" start {A 0 B 0} set {B 1}}
+            {pin B edge rise when "A&Y" start {A 1 B 1} set {B 0}}
+            {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
+        }
+    }
+
+    variable cells [dict create \
         INV_X1 {
             ports {A Y VDD VSS}
             inputs {A}
@@ -36,84 +75,14 @@ namespace eval cells {
                 {when "A&!Y" start {A 1} set {}}
             }
             hidden {}
-        }
+        } \
         TAP {
             ports {VDD VSS}
             inputs {}
             footprint tap
-        }
-        CEL2_SS_X1 {
-            ports {A B Y VDD VSS}
-            inputs {A B}
-            output Y
-            node IQ
-            table {
-                {L L - L}
-                {H H - H}
-                {L H - N}
-                {H L - N}
-            }
-            arcs {
-                {pin A edge rise out rise when "B" start {A 0 B 0} set {B 1}}
-                {pin A edge fall out fall when "!B" start {A 1 B 1} set {B 0}}
-                {pin B edge rise out rise when "A" start {A 0 B 0} set {A 1}}
-                {pin B edge fall out fall when "!A" start {A 1 B 1} set {A 0}}
-            }
-            states {
-                {when "!A&!B&!Y" start {A 0 B 0} set {}}
-                {when "A&B&Y" start {A 1 B 1} set {}}
-                {when "A&!B&!Y" start {A 0 B 0} set {A 1}}
-                {when "!A&B&!Y" start {A 0 B 0} set {B 1}}
-                {when "A&!B&Y" start {A 1 B 1} set {B 0}}
-                {when "!A&B&Y" start {A 1 B 1} set {A 0}}
-            }
-            hidden {
-                {pin A edge rise when "!B&!Y" start {A 0 B 0} set {}}
-                {pin A edge fall when "!B&!Y" start {A 0 B 0} set {A 1}}
-                {pin A edge rise when "B&Y" start {A 1 B 1} set {A 0}}
-                {pin A edge fall when "B&Y" start {A 1 B 1} set {}}
-                {pin B edge rise when "!A&!Y" start {A 0 B 0} set {}}
-                {pin B edge fall when "!A&!Y" start {A 0 B 0} set {B 1}}
-                {pin B edge rise when "A&Y" start {A 1 B 1} set {B 0}}
-                {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
-            }
-        }
-        CEL2_MAJ_X1 {
-            ports {A B Y VDD VSS}
-            inputs {A B}
-            output Y
-            node IQ
-            table {
-                {L L - L}
-                {H H - H}
-                {L H - N}
-                {H L - N}
-            }
-            arcs {
-                {pin A edge rise out rise when "B" start {A 0 B 0} set {B 1}}
-                {pin A edge fall out fall when "!B" start {A 1 B 1} set {B 0}}
-                {pin B edge rise out rise when "A" start {A 0 B 0} set {A 1}}
-                {pin B edge fall out fall when "!A" start {A 1 B 1} set {A 0}}
-            }
-            states {
-                {when "!A&!B&!Y" start {A 0 B 0} set {}}
-                {when "A&B&Y" start {A 1 B 1} set {}}
-                {when "A&!B&!Y" start {A 0 B 0} set {A 1}}
-                {when "!A&B&!Y" start {A 0 B 0} set {B 1}}
-                {when "A&!B&Y" start {A 1 B 1} set {B 0}}
-                {when "!A&B&Y" start {A 1 B 1} set {A 0}}
-            }
-            hidden {
-                {pin A edge rise when "!B&!Y" start {A 0 B 0} set {}}
-                {pin A edge fall when "!B&!Y" start {A 0 B 0} set {A 1}}
-                {pin A edge rise when "B&Y" start {A 1 B 1} set {A 0}}
-                {pin A edge fall when "B&Y" start {A 1 B 1} set {}}
-                {pin B edge rise when "!A&!Y" start {A 0 B 0} set {}}
-                {pin B edge fall when "!A&!Y" start {A 0 B 0} set {B 1}}
-                {pin B edge rise when "A&Y" start {A 1 B 1} set {B 0}}
-                {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
-            }
-        }
+        } \
+        CEL2_SS_X1 $celement \
+        CEL2_MAJ_X1 $celement \
         DRAND2_DOM_X1 {
             ports {A_T A_F B_T B_F EN Y_T Y_F VDD VSS}
             inputs {A_T A_F B_T B_F EN}
@@ -159,8 +128,7 @@ namespace eval cells {
                 {pin EN edge rise when "!A_T&!A_F&!B_T&!B_F" start {} set {}}
                 {pin EN edge fall when "!A_T&!A_F&!B_T&!B_F" start {} set {EN 1}}
             }
-        }
-    }
+        }]
 
     # Output pins, and the function or internal node of each
     proc outputs {cell} {

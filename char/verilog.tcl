@@ -63,14 +63,13 @@ namespace eval verilog {
 
     # UDP rows for every input and state value, x included. A row is written
     # only where every 0/1 choice for the x values gives the same next state,
-    # so the rest reads x.
-    proc udp {name inputs table} {
-        set rows [rows $table]
-        set count [llength $inputs]
+    # so the rest reads x. The rule is a command prefix that takes the input
+    # levels and the state and returns the next state.
+    proc primitive {name inputs rule} {
         set lines [list "primitive $name (Q, [join $inputs {, }]);" \
             "  output Q;" "  reg Q;" "  input [join $inputs {, }];" "  table"]
         set all {{}}
-        for {set i 0} {$i <= $count} {incr i} {
+        for {set i 0} {$i <= [llength $inputs]} {incr i} {
             set grown {}
             foreach partial $all {
                 foreach level {0 1 x} {
@@ -84,7 +83,7 @@ namespace eval verilog {
             set state [lindex $entry end]
             set results {}
             foreach choice [expand $entry] {
-                lappend results [next $rows [lrange $choice 0 end-1] [lindex $choice end]]
+                lappend results [{*}$rule [lrange $choice 0 end-1] [lindex $choice end]]
             }
             set results [lsort -unique $results]
             if {[llength $results] == 1} {
@@ -93,6 +92,10 @@ namespace eval verilog {
         }
         lappend lines "  endtable" "endprimitive"
         return $lines
+    }
+
+    proc udp {name inputs table} {
+        primitive $name $inputs [list verilog::next [rows $table]]
     }
 
     # SPECIFY
@@ -174,33 +177,7 @@ namespace eval verilog {
     }
 
     proc domino {name pins precharge function} {
-        set lines [list "primitive $name (Q, [join $pins {, }]);" \
-            "  output Q;" "  reg Q;" "  input [join $pins {, }];" "  table"]
-        set all {{}}
-        for {set i 0} {$i <= [llength $pins]} {incr i} {
-            set grown {}
-            foreach partial $all {
-                foreach level {0 1 x} {
-                    lappend grown [linsert $partial end $level]
-                }
-            }
-            set all $grown
-        }
-        foreach entry $all {
-            set values [lrange $entry 0 end-1]
-            set state [lindex $entry end]
-            set results {}
-            foreach choice [expand $entry] {
-                lappend results [evaluate $precharge $function $pins \
-                    [lrange $choice 0 end-1] [lindex $choice end]]
-            }
-            set results [lsort -unique $results]
-            if {[llength $results] == 1} {
-                lappend lines "    [join $values { }] : $state : [lindex $results 0] ;"
-            }
-        }
-        lappend lines "  endtable" "endprimitive"
-        return $lines
+        primitive $name $pins [list verilog::evaluate $precharge $function $pins]
     }
 
     proc module {cell} {
