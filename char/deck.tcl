@@ -91,10 +91,6 @@ namespace eval deck {
         return [lmap word $words {string cat "alterparam " $word}]
     }
 
-    proc crossing {edge} {
-        expr {$edge eq "rise" ? "rise" : "fall"}
-    }
-
     # SWEEPS
     proc arc {tag cell corner arc} {
         variable ::cells::slews
@@ -134,10 +130,10 @@ namespace eval deck {
             "let tl = tstop - 0.2e-9" \
             "reset" \
             "tran 1p \$&tstop 0 $step" \
-            "meas tran d trig v($p) val=$half [crossing $edge]=1 td=\$&tq\
-                targ v($output) val=$half [crossing $out]=1 td=\$&tq" \
-            "meas tran tr trig v($output) val=$from [crossing $out]=1 td=\$&tq\
-                targ v($output) val=$to [crossing $out]=1 td=\$&tq" \
+            "meas tran d trig v($p) val=$half $edge=1 td=\$&tq\
+                targ v($output) val=$half $out=1 td=\$&tq" \
+            "meas tran tr trig v($output) val=$from $out=1 td=\$&tq\
+                targ v($output) val=$to $out=1 td=\$&tq" \
             "meas tran qdd integ i(vdd) from=\$&tw to=\$&tstop" \
             "meas tran qin integ i(v$p) from=\$&tw to=\$&tstop" \
             "meas tran i0 avg i(vdd) from=\$&tq to=\$&tw" \

@@ -365,19 +365,18 @@ proc cell::ring {first last top} {
     }
     cell::strip psd psc 0.0
     cell::rect psd [expr {$x0 - $band}] 0 $x0 [expr {$top + $band}]
+    cell::rect psd $x1 0 [expr {$x1 + $band}] [expr {$top + $band}]
+    cell::rect psd [expr {$x0 - $band}] $top [expr {$x1 + $band}] [expr {$top + $band}]
 
     # The ring's pSD would end 0.21 under the template's edge (pSD.b), so a
     # hint fills the gap up to it.
     variable hints
     lappend hints [list [expr {$x0 - $band - $rows::psd_enclosure}] [expr {$top + $band}] \
         [expr {$x1 + $band + $rows::psd_enclosure}] $template::psd_y0]
-    cell::rect psd $x1 0 [expr {$x1 + $band}] [expr {$top + $band}]
-    cell::rect psd [expr {$x0 - $band}] $top [expr {$x1 + $band}] [expr {$top + $band}]
 }
 
 # Plain Metal1 label for probing an inner net; not a port or a LEF pin
 proc cell::probe {net x y} {
-    variable netlist
     set x [cell::grid [cell::x $x]]
     set y [cell::grid [cell::y $y]]
     box values $x $y $x $y

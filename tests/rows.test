@@ -461,4 +461,35 @@ test draw-3.4 {track without an index} -body {
     cell::y t
 } -returnCodes error -match glob -result {cell: bad y 't'}
 
+# GUARD RING
+# Its checks run before anything is painted, and Magic's box command is
+# missing in plain tclsh, so a ring that passes them stops there.
+proc ringed {base} {
+    set devices [dict merge [row_devices n {VSS MN1 Y MN2 VSS} {0.74 0.74}] \
+        [row_devices p {VDD MP1 Y MP2 VDD} {1.12 1.12}]]
+    set cell::columns [rows::columns {VSS MN1 Y MN2 VSS} {VDD MP1 Y MP2 VDD} $devices \
+        {A B Y VDD VSS} [list base $base]]
+    set cell::width 2.4
+}
+
+test draw-4.1 {N diffusion on the template edge is too close to the ring's lower side} -body {
+    ringed 0.48
+    cell::ring 0 4 2.0
+} -returnCodes error -result {cell: N diffusion at 0.480 is closer than 0.34 to the guard ring}
+
+test draw-4.2 {N diffusion just too close to the ring's top} -body {
+    ringed 0.49
+    cell::ring 0 4 1.565
+} -returnCodes error -result {cell: N diffusion reaches 1.230, closer than 0.34 to the ring at 1.565}
+
+test draw-4.3 {N diffusion just clear of the ring's top} -body {
+    ringed 0.49
+    cell::ring 0 4 1.575
+} -returnCodes error -result {invalid command name "box"}
+
+test draw-4.4 {ring that starts on a gate column} -body {
+    ringed 0.49
+    cell::ring 1 4 2.0
+} -returnCodes error -result {cell: the guard ring must start and end on diffusion columns}
+
 cleanupTests
