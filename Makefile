@@ -8,8 +8,8 @@ KIT := $(PDK_ROOT)/$(PDK)
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-CELLS := INV_X1 TAP CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
-LOGIC_CELLS := INV_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
+CELLS := INV_X1 TAP FILL1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
+LOGIC_CELLS := INV_X1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) tech/template.tcl
 CHAR_RUN := $(addprefix char/,run.tcl cells.tcl deck.tcl spice.tcl tables.tcl liberty.tcl)

@@ -81,6 +81,35 @@ namespace eval cells {
             inputs {}
             footprint tap
         } \
+        FILL1 {
+            ports {VDD VSS}
+            inputs {}
+            footprint filler
+        } \
+        TH12_X1 {
+            ports {A B Y VDD VSS}
+            inputs {A B}
+            output Y
+            function "A|B"
+            arcs {
+                {pin A edge rise out rise when "" start {A 0 B 0} set {}}
+                {pin A edge fall out fall when "" start {A 1 B 0} set {}}
+                {pin B edge rise out rise when "" start {A 0 B 0} set {}}
+                {pin B edge fall out fall when "" start {A 0 B 1} set {}}
+            }
+            states {
+                {when "!A&!B&!Y" start {A 0 B 0} set {}}
+                {when "A&!B&Y" start {A 1 B 0} set {}}
+                {when "!A&B&Y" start {A 0 B 1} set {}}
+                {when "A&B&Y" start {A 1 B 1} set {}}
+            }
+            hidden {
+                {pin A edge rise when "B" start {A 0 B 1} set {}}
+                {pin A edge fall when "B" start {A 1 B 1} set {}}
+                {pin B edge rise when "A" start {A 1 B 0} set {}}
+                {pin B edge fall when "A" start {A 1 B 1} set {}}
+            }
+        } \
         CEL2_SS_X1 $celement \
         CEL2_MAJ_X1 $celement \
         DRAND2_DOM_X1 {

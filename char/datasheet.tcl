@@ -10,6 +10,12 @@ namespace eval datasheet {
     variable descriptions {
         INV_X1     {summary "an inverter"}
         TAP        {summary "a tap cell with the NWell and substrate ties of a row" bench tap_rails tap 1}
+        FILL1      {summary "a one-site filler with the rails, NWell and pSD of a row" bench fill_rails}
+        TH12_X1 {
+            summary "a 1-of-2 threshold cell (static OR2)"
+            detail "A NOR2 and an inverter give `Y = A | B`. On the two rails of a dual-rail\
+                pair, Y is the pair's validity."
+        }
         CEL2_SS_X1 {summary "a two-input C-element (semi-static, weak-inverter keeper)"}
         CEL2_MAJ_X1 {
             summary "a two-input C-element (Muller's majority gate with feedback)"
@@ -501,8 +507,8 @@ namespace eval datasheet {
         } else {
             set sentence "$name has no logic and no pins other than [words [dict get $size pins]]."
             if {[dict exists $descriptions $name bench]} {
-                append sentence " Its figures are covered by the sign-off bench\
-                    [dict get $descriptions $name bench] instead of Liberty tables."
+                append sentence " The sign-off bench [dict get $descriptions $name bench]\
+                    measures the current between its rails in place of Liberty tables."
             }
             if {[dict exists $descriptions $name tap]} {
                 append sentence " A row needs one at both ends and at most every\

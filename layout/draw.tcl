@@ -384,7 +384,7 @@ proc cell::probe {net x y} {
 }
 
 # STEP 6: rails, well, implant, ports and the files
-proc cell::finish {} {
+proc cell::finish {{macro CORE}} {
     variable build
     variable hints
     variable name
@@ -428,7 +428,7 @@ proc cell::finish {} {
         [expr {$width + $template::psd_side}] $template::psd_y1] {*}$hints]
     property MASKHINTS_PSD [join [lmap rectangle $rectangles {
         format "%.3f %.3f %.3f %.3f" {*}$rectangle}]]
-    property LEFclass CORE
+    property LEFclass $macro
     property LEFsite $template::site
     property LEFsymmetry "X Y"
 

@@ -55,7 +55,9 @@ proc netlist::read {path cell} {
     if {!$found} {
         error "netlist: no .subckt $cell in $path"
     }
-    if {[dict size $devices] == 0 && ![string match TAP* $cell]} {
+    # Only a cell with nothing but rails (a tap or a filler) may be empty.
+    set signals [lmap port $ports {expr {$port in {VDD VSS} ? [continue] : $port}}]
+    if {[dict size $devices] == 0 && [llength $signals] > 0} {
         error "netlist: $cell has no devices"
     }
     return [dict create ports $ports devices $devices]

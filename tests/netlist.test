@@ -34,6 +34,11 @@ test netlist-1.5 {tap cell reads with no devices} -body {
     list [dict get $cell ports] [dict size [dict get $cell devices]]
 } -result {{VDD VSS} 0}
 
+test netlist-1.6 {filler with rails alone reads with no devices} -body {
+    set cell [netlist::read [input filler] FILL1]
+    list [dict get $cell ports] [dict size [dict get $cell devices]]
+} -result {{VDD VSS} 0}
+
 # CONTINUATION LINES
 test netlist-2.1 {continued .subckt line} -body {
     dict get [netlist::read [input continuation] NAND2_X1] ports

@@ -2,4 +2,4 @@ source layout/draw.tcl
 
 cell::start TAP 2 0
 cell::ties
-cell::finish
+cell::finish {CORE WELLTAP}
