@@ -17,9 +17,9 @@ SITE_LEF := build/views/lef/birch12t.lef
 LIBS := $(CORNERS:%=build/views/lib/birch_%.lib)
 TYPICAL_LIB := build/views/lib/birch_typ_1p20V_25C.lib
 
-.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck views test signoff check clean
+.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck block views test signoff check clean
 
-all: schematics layouts lef liberty verilog datasheets
+all: schematics layouts lef liberty verilog datasheets block
 
 # SCHEMATICS
 schematics: $(CELLS:%=build/schematic/%.spice)
@@ -87,6 +87,26 @@ build/crosscheck.txt: $(TYPICAL_LIB) build/extracted/INV_X1.spice char/crosschec
 	set -o pipefail; tclsh char/crosscheck.tcl $(TYPICAL_LIB) | tee $@.part
 	mv $@.part $@
 
+# BLOCK
+BLOCKS := muller4
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT_MAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
+CELL_LEFS := $(CELLS:%=build/views/lef/%.lef)
+
+.PRECIOUS: build/block/%.odb build/block/%.def
+
+block: $(foreach name,$(BLOCKS),build/block/$(name)/$(name).gds)
+
+build/block/%.odb build/block/%.def: block/$$*.v block/flow.tcl block/violations.tcl $(CELL_LEFS) $(SITE_LEF) tech/template.tcl
+	@mkdir -p $(@D)
+	DESIGN=$(*F) openroad -exit -no_init -no_splash -threads 1 block/flow.tcl > $(@D)/flow.log 2>&1 \
+	  || { tail -n 20 $(@D)/flow.log; exit 1; }
+	grep -E '^flow:|^Total wire length on' $(@D)/flow.log | awk '!seen[$$0]++'
+
+build/block/%.gds: build/block/%.def block/merge.py $(CELLS:%=build/gds/%.gds)
+	klayout -zz -r block/merge.py -rd def=$< -rd lef="$(TECH_LEF) $(SITE_LEF) $(CELL_LEFS)" \
+	  -rd map=$(KIT_MAP) -rd cells=build/gds -rd out=$@
+
 # Copies the rebuilt views over the committed ones.
 views: all
 	cp build/views/lef/*.lef views/lef/
@@ -113,6 +133,7 @@ check:
 	@$(call STAGE,tests,$(MAKE) --no-print-directory test)
 	@$(call STAGE,cells,$(MAKE) --no-print-directory schematics layouts lef)
 	@$(call STAGE,characterisation,$(MAKE) --no-print-directory liberty verilog datasheets crosscheck)
+	@$(call STAGE,block,$(MAKE) --no-print-directory block)
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
 
 clean:

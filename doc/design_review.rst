@@ -4,16 +4,17 @@ Design review
 The plan was read by reviewers who had no part in writing it. Each one searched the whole design
 for one kind of failure (ordinary operation, limits and mode changes, budgets) and reported a fault
 only with a concrete case that fails. Every finding was checked against the kit's files or
-``signoff help`` before the plan was changed, and a fault found twice is listed once.
+``signoff help`` before the plan was changed, and a fault found twice is listed once. When the
+first routed block was added to the plan, one more reviewer with no part in it read the
+requirements, the whole plan and ``signoff help``, and worked cases through the change. Rows 10 to
+12 come from that second reading, and row 13 was raised later by a user of the library.
 
-We keep each finding here with the fix now in the plan and the test or run that covers it. Rows 1
-to 9 come from that reading of the plan. Row 10 was raised later by a user of the library. Today
-the project has the cell template, the schematics and layouts of the five central cells (INV_X1,
-TAP, CEL2_SS_X1, CEL2_MAJ_X1 and DRAND2_DOM_X1), their characterisation with Liberty at both
-corners, Verilog models and datasheets, and a CI run of ``signoff run`` on the birch
-configuration. Most covering tests belong to parts that are not built
-yet, and the table says so where that is the case. Every such part is listed in the pending list
-under a plan key (the plan, Open items).
+We keep each finding here with the fix now in the plan and the test or run that covers it. The
+project has the cell template, the schematics and layouts of INV_X1, TAP, FILL1, TH12_X1,
+CEL2_SS_X1, CEL2_MAJ_X1 and DRAND2_DOM_X1, their characterisation with Liberty at both corners,
+Verilog models and datasheets, the routed block muller4, and a CI run of ``signoff run`` on the
+birch configuration. Many covering tests belong to parts that are not built yet, and the table
+says so where that is the case. Every such part has a row under a plan key in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +89,7 @@ under a plan key (the plan, Open items).
        delay1_min.
      - Medium
      - The range of d extends below zero, both ends are checked before bisecting, and a cell that
-       holds over the whole range reports that as its own result. Row 10 changes where d is
+       holds over the whole range reports that as its own result. Row 13 changes where d is
        measured from.
      - The cel2_ss_env, cel2_maj_env and naive_env benches, and a bisection test with both ends
        holding. None is built yet.
@@ -112,6 +113,35 @@ under a plan key (the plan, Open items).
        process). In the CI run of commit 5ef4b56 on two cores they took 175 s, and the
        characterisation stage 183 s.
    * - 10
+     - EN of DRAND2_DOM_X1 and A_IN were both C1. A sender that withdraws A_T and B_T at A_IN's
+       50 % point opens the stack while DT has barely started to fall, the keeper pulls DT back
+       high, and Y_T never rises although the token still reaches R_OUT. Icarus passes, because
+       the UDP sets the rail as soon as EN is high.
+     - Medium
+     - TH12_X1 gives the validity V of Y_T and Y_F, and CJ = C(C1, V) becomes A_IN and the input
+       of stage 2, so the operands are withdrawn only after Y is valid.
+     - ``muller4_tb`` in ``tests/block.test``, which samples Y_T and Y_F at each rise of A_IN for
+       sixteen tokens and passes on the committed netlist, and the routed check of muller4, which
+       passes DRC and LVS with TH12_X1 in the block. No analog run of the extracted block checks
+       the withdrawal race itself yet.
+   * - 11
+     - The landing that adds a later row cell puts it in ``[library].cells``, but muller4 has no
+       instance of it, so ``routed`` fails ``uses/CELL`` on every landing until adder4 is routed.
+     - High
+     - Every issue that adds a row cell with devices also adds a wired instance of it to muller4
+       until adder4 replaces it.
+     - The routed check on every landing. It passes ``uses/`` for all seven cells today, FILL1 and
+       TAP included.
+   * - 12
+     - The pipeline had no defined start. The C-element UDPs start at x, so C1 = C(0, x) stays x in
+       Icarus and no token passes. In silicon, a power-up state of (1, 0, 0, 0) sends a token that
+       nobody sent, and EN high from power-up can leave both rails high.
+     - Medium
+     - The block is started by draining it (R_IN low, A_OUT answering R_OUT until A_IN and R_OUT
+       stay low). The testbench deposits the drained state on the C-element outputs and says why.
+     - ``muller4_tb``, which checks the drained state before the first token. The drain sequence
+       itself is not simulated, because Icarus cannot resolve x through a C-element.
+   * - 13
      - The environment-delay bench timed d from B rising, an input, instead of from Y. Any d
        shorter than the cell's own delay lets A fall before Y has risen, which a four-phase
        environment never does, so the library rows judged the cells outside their protocol.

@@ -33,6 +33,18 @@ namespace eval template {
     # 80 sites (38.4 um) leaves every device within 19.2 um of one.
     variable tap_sites   80
 
+    # BLOCKS
+    # The core starts on both track grids, so every cell's pins stay on them.
+    variable block_utilisation 0.40
+    variable block_margin_sites 8      ;# core to die, left and right
+    variable block_margin_rows 1       ;# core to die, top and bottom
+    variable stripe_layer Metal4
+    variable stripe_width 1.20
+    variable stripe_pitch 19.20        ;# 40 sites
+    variable stripe_offset 4.80
+    variable signal_layers Metal2-Metal4
+    variable pin_layers  {Metal3 Metal2} ;# horizontal, vertical
+
     # Domino pull-down guard ring (ptap1)
     variable guard_width 0.30
     variable guard_space 0.34

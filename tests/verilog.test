@@ -6,7 +6,6 @@ source [file join $here .. char verilog.tcl]
 
 set library [file join $here cases verilog cells.lib]
 set domino [file join $here cases verilog domino.lib]
-testConstraint iverilog [expr {[auto_execok iverilog] ne ""}]
 
 # SCRATCH FOLDER
 close [file tempfile scratch birch-verilog]
@@ -352,7 +351,7 @@ test verilog-4.1 {operators} -body {
 
 # ICARUS
 foreach cell {INV_X1 CEL2_X1} number {1 2} {
-    test verilog-5.$number "$cell compiles in Icarus" -constraints iverilog -body {
+    test verilog-5.$number "$cell compiles in Icarus" -body {
         written $cell
         exec iverilog -o /dev/null [file join $scratch $cell.v]
     } -result {}

@@ -1,0 +1,84 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root block violations.tcl]
+
+# SCRATCH FOLDER
+close [file tempfile scratch birch-block]
+file delete $scratch
+file mkdir $scratch
+
+proc report {name} {
+    file join $::here cases block $name.drc
+}
+
+# Runs muller4_tb on a netlist with the committed models and returns the
+# tokens sent and received and the names of the failed checks. A missing tool
+# or a message on stderr is an error.
+proc pipeline {netlist} {
+    set binary [file join $::scratch muller4.vvp]
+    file delete $binary
+    exec iverilog -gspecify -o $binary {*}[lsort [glob [file join $::root views verilog *.v]]] \
+        $netlist [file join $::here cases muller4_tb.v]
+    set failed {}
+    set summary ""
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[regexp {^FAIL (\S+)} $line - name]} {
+            lappend failed $name
+        }
+        regexp {^(\d+) tokens sent, (\d+) received} $line - sent received
+    }
+    if {![info exists sent]} {
+        error "muller4_tb printed no summary"
+    }
+    list $sent $received $failed
+}
+
+# ROUTER REPORT
+test block-1.1 {empty report has no violations} -body {
+    violations::count [report clean]
+} -result 0
+
+test block-1.2 {one violation} -body {
+    violations::count [report one_violation]
+} -result 1
+
+test block-1.3 {three violations} -body {
+    violations::count [report three_violations]
+} -result 3
+
+test block-1.4 {missing report} -body {
+    violations::count [report absent]
+} -returnCodes error -match glob -result {violations: no router report *absent.drc}
+
+test block-1.5 {garbled box line} -body {
+    violations::count [report garbled]
+} -returnCodes error -match glob -result {violations: * line 3 has no box: *}
+
+test block-1.6 {report cut inside a violation} -body {
+    violations::count [report cut_short]
+} -returnCodes error -match glob -result {violations: * ends inside a violation}
+
+test block-1.7 {a router log line is not a report} -body {
+    violations::count [report log_line]
+} -returnCodes error -match glob -result {violations: * line 1 is not a violation: *}
+
+# MULLER4 IN ICARUS
+test block-2.1 {muller4 passes sixteen tokens with the AND of each pair} -body {
+    pipeline [file join $root block muller4 muller4.v]
+} -result {16 16 {}}
+
+# The patch exchanges A_F and B_T at the domino AND2, so the pair (1, 1) gives
+# the false rail in each of the four rounds.
+test block-2.2 {muller4 with two nets exchanged fails its testbench} -body {
+    set copy [file join $scratch patched]
+    file mkdir [file join $copy block muller4]
+    file copy -force [file join $root block muller4 muller4.v] [file join $copy block muller4]
+    exec patch -s -d $copy -p1 -i [file join $root tests faults muller4_swap.patch]
+    pipeline [file join $copy block muller4 muller4.v]
+} -result {16 16 {and and and and}}
+
+cleanupTests
+file delete -force $scratch

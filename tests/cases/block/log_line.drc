@@ -1,0 +1,1 @@
+Number of violations = 0.

@@ -9,8 +9,9 @@ netlist and draw the cell in Magic with the PDK's tech file on our own 12-track 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, draws every cell, extracts it with `signoff extract`, characterises it and writes LEF, Liberty, Verilog and datasheets under `build/` |
-| `make check` | runs our own tests, `make`, the energy cross-check and `signoff run signoff/birch.toml`, timing each stage into `build/stages.txt` |
+| `make` | netlists every schematic, draws every cell, extracts it with `signoff extract`, characterises it, writes LEF, Liberty, Verilog and datasheets, and places and routes the block muller4, all under `build/` |
+| `make block` | places and routes muller4 with OpenROAD and merges its GDS (`build/block/muller4/`) |
+| `make check` | runs our own tests, `make`, the energy cross-check, the block and `signoff run signoff/birch.toml`, timing each stage into `build/stages.txt` |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones in `views/` and `doc/datasheets` |
 | `bash .ci/run` | what CI runs: installs the Debian packages, runs `make check`, prints `signoff/pending` and the stage times |
 
@@ -30,7 +31,9 @@ yet, and no release is cut while it holds a row.
 | xschem | 3.4.7 | the plan names xschem 3.4, and the machine serves 3.4.7 |
 | Magic | 8.3.629 | |
 | Netgen | 1.5.321 | run by `signoff` |
-| KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff`, and the datasheets' layout pictures |
+| KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff`, the datasheets' layout pictures and the block's GDS |
+| OpenROAD | 26Q2 | placement and routing of the block |
+| Icarus Verilog | 13.0 | the hold test of DRAND2_DOM_X1 and the muller4 testbench |
 | ngspice | 45 | the characteriser, one thread a run |
 | Tcl | 8.6.16 with tcltest 2.5 | |
 | IHP SG13G2 PDK | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | |
@@ -45,6 +48,8 @@ Makefile sets `PDK=ihp-sg13g2`. xschem needs `$HOME/.xschem`, which the Makefile
 |---|---|---|---|
 | INV_X1 | Y = !A | 3 | 7.26 |
 | TAP | NWell and substrate ties | 2 | 4.84 |
+| FILL1 | filler, rails, NWell and pSD only | 1 | 2.42 |
+| TH12_X1 | Y = A \| B, the validity of a rail pair | 5 | 12.10 |
 | CEL2_SS_X1 | C-element, semi-static, weak-inverter keeper | 6 | 14.52 |
 | CEL2_MAJ_X1 | C-element as a majority gate with feedback | 8 | 19.35 |
 | DRAND2_DOM_X1 | dual-rail domino AND2, footed, full keeper on each rail | 21 | 50.80 |
@@ -102,8 +107,10 @@ stage 343 s, the whole CI run under 7 minutes).
 - Verilog specify delays and the datasheet tables are read at the stated point, slew 0.1 ns and
   load 12 fF, of the typical Liberty. Where several conditions give one edge, the slower is taken.
 
-TAP has no logic. `signoff` runs the bench `benches/tap_rails.sp` on it instead of the logic and
-arcs checks, and its row `tap_rails` bounds the DC current between the rails at 10 pA.
+TAP and FILL1 have no logic. `signoff` runs the benches `benches/tap_rails.sp` and
+`benches/fill_rails.sp` on them in place of the logic and arcs checks, and the rows `tap_rails` and
+`fill_rails` bound the DC current between the rails at 10 pA. In LEF, TAP is `CORE WELLTAP` and
+FILL1 is `CORE SPACER`.
 
 `char/crosscheck.tcl` runs INV_X1 through one cycle of A into 5 fF and compares the energy drawn
 from VDD with C·VDD² plus the rise and fall internal energies of the typical Liberty, interpolated
