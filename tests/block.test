@@ -65,6 +65,45 @@ test block-1.7 {a router log line is not a report} -body {
     violations::count [report log_line]
 } -returnCodes error -match glob -result {violations: * line 1 is not a violation: *}
 
+# MERGE
+# Runs block/merge.py on the one-inverter DEF with the committed LEFs and the
+# GDS folder cells, and returns the exit code and the last line of its own.
+proc merge {cells {def ""}} {
+    if {$def eq ""} {
+        set def [file join $::here cases block one_inverter.def]
+    }
+    set lefs [list $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+        [file join $::root views lef INV_X1.lef] [file join $::root views lef TAP.lef]]
+    set status [catch {exec klayout -zz -r [file join $::root block merge.py] \
+        -rd def=$def -rd lef=$lefs \
+        -rd map=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map \
+        -rd cells=$cells -rd out=[file join $::scratch merged.gds] 2>@1} output]
+    list $status [lindex [lsearch -all -inline [split $output \n] merge:*] end]
+}
+
+proc cell_gds {folder name} {
+    file mkdir $folder
+    exec klayout -zz -r [file join $::here cases block cell_gds.py] \
+        -rd name=$name -rd out=[file join $folder $name.gds]
+}
+
+test block-3.1 {merge fills every cell from its GDS} -body {
+    set folder [file join $scratch both]
+    cell_gds $folder INV_X1
+    cell_gds $folder TAP
+    lindex [merge $folder] 1
+} -match glob -result {merge: *merged.gds with 2 cells: INV_X1 TAP}
+
+test block-3.2 {merge fails on a cell with no GDS} -body {
+    set folder [file join $scratch inverter_only]
+    cell_gds $folder INV_X1
+    merge $folder
+} -match glob -result {1 {merge: no GDS in * for TAP}}
+
+test block-3.3 {merge fails on a missing DEF} -body {
+    merge [file join $scratch both] [file join $scratch absent.def]
+} -match glob -result {1 {merge: no file *absent.def}}
+
 # MULLER4 IN ICARUS
 test block-2.1 {muller4 passes sixteen tokens with the AND of each pair} -body {
     pipeline [file join $root block muller4 muller4.v]

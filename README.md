@@ -76,8 +76,8 @@ The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, th
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
 with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
-54 processes, which ran in 325 s on two cores in the CI run of commit 4b46f92 (characterisation
-stage 343 s, the whole CI run under 7 minutes).
+66 processes, which ran in 306 s on two cores in the CI run of commit ce5c185 (characterisation
+stage 326 s, the whole CI run under 7 minutes).
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to
@@ -115,6 +115,55 @@ FILL1 is `CORE SPACER`.
 `char/crosscheck.tcl` runs INV_X1 through one cycle of A into 5 fF and compares the energy drawn
 from VDD with C·VDD² plus the rise and fall internal energies of the typical Liberty, interpolated
 at that load. CI fails when they differ by more than 10 %.
+
+## Block
+
+`block/muller4/muller4.v` is a four-stage Muller pipeline whose first stage evaluates
+DRAND2_DOM_X1 and waits for its completion. C1 = C(R_IN, !C2) drives EN, TH12_X1 gives the
+validity V of Y_T and Y_F, and CJ = C(C1, V) is both A_IN and the input of stage 2. Stages 2 to 4
+are C-elements with an INV_X1 on each acknowledge. The netlist is written by hand and has eleven
+instances.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| R_IN | in | request from the left, raised with valid operands |
+| A_OUT | in | acknowledge from the right |
+| A_T, A_F, B_T, B_F | in | dual-rail operands, null between tokens |
+| A_IN | out | acknowledge to the left |
+| R_OUT | out | request to the right |
+| Y_T, Y_F | out | dual-rail AND of the operands, valid while A_IN is high |
+
+`make block` runs `block/flow.tcl` in OpenROAD with `DESIGN=muller4`, then `block/merge.py` in
+KLayout, and leaves `muller4.odb`, `muller4.def`, the router's report `muller4.drc` and
+`muller4.gds` in `build/block/muller4/`. The flow reads the kit's technology LEF and our LEFs
+without Liberty, and takes every floorplan number from `tech/template.tcl`. It makes tracks on the
+template's grid, puts a TAP at both ends of every row and at most every 80 sites, and draws Metal1
+followpins on the rails with Metal4 stripes. It then places the cells, fills every gap with FILL1
+and routes on Metal2 to Metal4. The flow fails when the router's report is missing, cannot be read
+or lists a violation. `merge.py` fails when a placed cell has no GDS in `build/gds`.
+
+The CI run of commit ce5c185 on two cores gave these figures:
+
+| Figure | Value |
+|---|---|
+| Die | 32.16 x 30.24 um |
+| Core | 24.48 x 20.16 um, four rows of 51 sites |
+| Utilisation | 36.3 % (179.02 um2 of the eleven cells, taps and fillers left out) |
+| TAP, FILL1 | 8, 114 |
+| Wire length | 113 um on Metal2, 85 um on Metal3, none on Metal1 and Metal4 |
+| Router violations | 0 |
+| Flow time | 4.6 s of routing, under 0.1 s for the other steps; 7 s for the whole block stage |
+
+`signoff run` passes the routed check on the merged GDS: the block uses all seven row cells as now
+drawn, the kit's KLayout DRC finds no violation, and LVS matches its 83 devices.
+
+`tests/cases/muller4_tb.v` runs the netlist in Icarus with the committed Verilog models. The
+C-element models hold x from time zero, so the testbench deposits the drained state (every
+C-element low, the domino precharged) and checks it. It then sends sixteen tokens, four rounds of
+the four operand pairs, and checks Y_T and Y_F against the AND of the operands at each rise of
+A_IN. Every wait is bounded by a count of 0.1 ns steps. `tests/faults/muller4_swap.patch`
+exchanges A_F and B_T at the domino AND2 in a copy of the netlist, and `tests/block.test` checks
+that the testbench then fails the pair (1, 1) in all four rounds.
 
 ## Faults
 
