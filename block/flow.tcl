@@ -34,8 +34,8 @@ step read {
 }
 
 # FLOORPLAN
-# The core is square at the template's utilisation, with room for a TAP at
-# both ends of every row, and starts on both track grids.
+# The core is near square at the template's utilisation, with room for a TAP
+# at both ends of every row, and starts on both track grids.
 step floorplan {
     set site $template::site_width
     set height $template::height

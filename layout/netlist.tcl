@@ -56,7 +56,7 @@ proc netlist::read {path cell} {
         error "netlist: no .subckt $cell in $path"
     }
     # Only a cell with nothing but rails (a tap or a filler) may be empty.
-    set signals [lmap port $ports {expr {$port in {VDD VSS} ? [continue] : $port}}]
+    set signals [lsearch -all -inline -not -regexp $ports {^(VDD|VSS)$}]
     if {[dict size $devices] == 0 && [llength $signals] > 0} {
         error "netlist: $cell has no devices"
     }
