@@ -1,14 +1,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {cells deck spice tables liberty} {
+foreach part {cells deck spice tables liberty pool} {
     source [file join $root char $part.tcl]
 }
 
 namespace eval char {
     variable root $::root
     variable build [file join $::root build char]
-    variable running 0
-    variable queue {}
-    variable failed {}
 
     proc netlist {cell} {
         variable root
@@ -66,60 +63,23 @@ namespace eval char {
         file delete -force $folder
         file mkdir $folder
         deck::write [file join $folder deck.sp] $cell $corner [netlist $cell] $sweeps
-        set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-        if {![file readable $init]} {
-            error "char: no $init"
-        }
-        file link -symbolic [file join $folder .spiceinit] $init
+        pool::spiceinit $folder
         return $folder
     }
 
-    # POOL
-    proc start {job} {
-        variable running
-        set folder [prepare $job]
-        set here [pwd]
-        cd $folder
-        set channel [open "|ngspice -b deck.sp 2>@1" r]
-        cd $here
-        set log [open [file join $folder ngspice.log] w]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list char::finish $channel $log $job]
-        incr running
-    }
-
-    proc finish {channel log job} {
-        variable running
-        variable failed
-        variable queue
-        puts -nonewline $log [read $channel]
-        if {![eof $channel]} {
-            return
-        }
-        close $log
-        fconfigure $channel -blocking 1
-        if {[catch {close $channel} message]} {
-            lappend failed [list $job $message]
-        }
-        incr running -1
-        if {[llength $queue] > 0} {
-            set queue [lassign $queue next]
-            if {[catch {start $next} message]} {
-                lappend failed [list $next $message]
+    # A job whose deck cannot be written counts as failed, like a run that fails.
+    proc pool {jobs workers} {
+        set owners {}
+        set failed {}
+        foreach job $jobs {
+            if {[catch {prepare $job} folder]} {
+                lappend failed [list $job $folder]
+            } else {
+                dict set owners $folder $job
             }
         }
-    }
-
-    proc pool {jobs workers} {
-        variable running
-        variable queue $jobs
-        variable failed {}
-        while {$running < $workers && [llength $queue] > 0} {
-            set queue [lassign $queue next]
-            start $next
-        }
-        while {$running > 0} {
-            vwait char::running
+        foreach {folder message} [pool::run [dict keys $owners] $workers] {
+            lappend failed [list [dict get $owners $folder] $message]
         }
         foreach entry $failed {
             lassign $entry job message
@@ -226,8 +186,6 @@ namespace eval char {
             set ::env(PDK_ROOT) /opt/pdk
         }
         set workers [exec nproc]
-        set ::env(PDK) ihp-sg13g2
-        set ::env(OMP_NUM_THREADS) 1
 
         set start [clock seconds]
         set jobs [jobs $cells]
