@@ -4,6 +4,8 @@ source [file join $layout_dir netlist.tcl]
 source [file join $layout_dir rows.tcl]
 
 namespace eval cell {
+    variable build               ;# output folder, build unless set before a cell is sourced
+    variable rename              ;# {CELL NEW} draws CELL under the name NEW
     variable name
     variable netlist
     variable width
@@ -38,7 +40,14 @@ proc cell::rect {layer x0 y0 x1 y1} {
 
 # STEP 1: new cell, sized from its schematic netlist
 proc cell::start {cellname sites shift} {
-    variable build build
+    variable build
+    variable rename
+    if {![info exists build]} {
+        set build build
+    }
+    if {[info exists rename] && [dict exists $rename $cellname]} {
+        set cellname [dict get $rename $cellname]
+    }
     variable name $cellname
     variable netlist [netlist::read $build/schematic/$cellname.spice $cellname]
     variable width [expr {$sites * $template::site_width}]
@@ -139,10 +148,22 @@ proc cell::x {spec} {
     return [expr {$x + $shift}]
 }
 
-# Y of a Metal1 track (t4) or microns
+# Y of a Metal1 track (t4), of the middle of a diffusion column's N or P
+# strap (n4, p4), or microns. A wire that starts on a strap follows its
+# device's width.
 proc cell::y {spec} {
+    variable columns
     if {[regexp {^t(\d+)$} $spec -> j]} {
         return [template::track_y $j]
+    }
+    if {[regexp {^([np])(\d+)$} $spec -> side index]} {
+        set column [lindex $columns $index]
+        if {$column eq "" || [dict get $column kind] ne "diffusion"
+                || ![dict get $column $side contacted]} {
+            error "cell: column $index has no [string toupper $side] strap"
+        }
+        lassign [rows::span $side [dict get $column $side height]] y0 y1
+        return [expr {($y0 + $y1) / 2.0}]
     }
     if {[string is double -strict $spec]} {
         return $spec

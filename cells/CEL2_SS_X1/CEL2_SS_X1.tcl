@@ -8,11 +8,12 @@ cell::gate 1 4 k1
 cell::gate 3 5 k2
 
 # X reaches the output inverter's gate twice and crosses the cell on that poly,
-# which leaves the middle tracks free for Y on its way back to the keeper.
+# which leaves the middle tracks free for Y on its way back to the keeper. Each
+# wire starts on its strap, so it follows the stack's width.
 cell::gate 7 4 g7-0.145
 cell::gate 7 7 g7-0.145
-cell::wire {c4 t3 c4 t4 g7-0.145 t4}
-cell::wire {c4 t8 c4 t7 g7-0.145 t7}
+cell::wire {c4 n4 c4 t4 g7-0.145 t4}
+cell::wire {c4 p4 c4 t7 g7-0.145 t7}
 
 # KEEPER
 cell::gate 5 6
