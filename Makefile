@@ -12,14 +12,14 @@ CELLS := INV_X1 TAP FILL1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
 LOGIC_CELLS := INV_X1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) tech/template.tcl
-CHAR_RUN := $(addprefix char/,run.tcl cells.tcl deck.tcl spice.tcl tables.tcl liberty.tcl)
+CHAR_RUN := $(addprefix char/,run.tcl cells.tcl deck.tcl spice.tcl tables.tcl liberty.tcl pool.tcl)
 SITE_LEF := build/views/lef/birch12t.lef
 LIBS := $(CORNERS:%=build/views/lib/birch_%.lib)
 TYPICAL_LIB := build/views/lib/birch_typ_1p20V_25C.lib
 
-.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck block views test signoff check clean
+.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck block sizing energy-crosscheck views test signoff check clean
 
-all: schematics layouts lef liberty verilog datasheets block
+all: schematics layouts lef liberty verilog datasheets block sizing
 
 # SCHEMATICS
 schematics: $(CELLS:%=build/schematic/%.spice)
@@ -107,6 +107,28 @@ build/block/%.gds: build/block/%.def block/merge.py $(CELLS:%=build/gds/%.gds)
 	klayout -zz -r block/merge.py -rd def=$< -rd lef="$(TECH_LEF) $(SITE_LEF) $(CELL_LEFS)" \
 	  -rd map=$(KIT_MAP) -rd cells=build/gds -rd out=$@
 
+# SIZING
+# The loop starts from the hand-sized schematic and must end on the committed
+# one. After a change that moves its result, copy build/sizing/CEL2_SS_X1.sch
+# into cells/CEL2_SS_X1 and rebuild the views.
+SIZING_SOURCES := $(addprefix sizing/,cel2_ss.tcl bench.tcl schematic.tcl search.tcl record.tcl) \
+  tests/cases/cel2_ss_start.sch \
+  benches/cel2_handshake.sp benches/cel2_flip.sp cells/CEL2_SS_X1/CEL2_SS_X1.tcl \
+  $(LAYOUT_SOURCES) char/cells.tcl char/spice.tcl char/pool.tcl char/liberty.tcl
+
+sizing: build/sizing/record.csv
+	cmp build/sizing/CEL2_SS_X1.sch cells/CEL2_SS_X1/CEL2_SS_X1.sch \
+	  || { echo "sizing: the loop ends on another schematic than cells/CEL2_SS_X1/CEL2_SS_X1.sch"; exit 1; }
+
+build/sizing/record.csv build/sizing/CEL2_SS_X1.sch &: $(SIZING_SOURCES) build/gds/TAP.gds build/schematic/TAP.spice signoff/birch.limits.toml
+	@mkdir -p build/log
+	tclsh sizing/cel2_ss.tcl > build/log/sizing.log 2>&1 || { tail -n 20 build/log/sizing.log; exit 1; }
+	cat build/log/sizing.log
+
+# The loop's final energy against signoff's run of the same bench
+energy-crosscheck:
+	tclsh sizing/crosscheck.tcl build/sizing/record.csv build/signoff/birch/spec/values.csv
+
 # Copies the rebuilt views over the committed ones.
 views: all
 	cp build/views/lef/*.lef views/lef/
@@ -134,7 +156,9 @@ check:
 	@$(call STAGE,cells,$(MAKE) --no-print-directory schematics layouts lef)
 	@$(call STAGE,characterisation,$(MAKE) --no-print-directory liberty verilog datasheets crosscheck)
 	@$(call STAGE,block,$(MAKE) --no-print-directory block)
+	@$(call STAGE,sizing,$(MAKE) --no-print-directory sizing)
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call STAGE,crosscheck,$(MAKE) --no-print-directory energy-crosscheck)
 
 clean:
 	rm -rf build

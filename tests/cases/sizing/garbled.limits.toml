@@ -1,0 +1,5 @@
+[[spec]]
+name = "cel2_flip_margin"
+figure = "cel2_flip.margin_mv"
+min = 15O
+unit = "mV"

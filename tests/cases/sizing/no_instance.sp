@@ -1,0 +1,3 @@
+* no title instance
+xother a b y vdd vss OTHER
+.end

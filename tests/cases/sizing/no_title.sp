@@ -1,0 +1,2 @@
+xdut a b y vdd vss CEL2_SS_X1
+.end
