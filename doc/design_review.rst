@@ -12,8 +12,8 @@ requirements, the whole plan and ``signoff help``, and worked cases through the 
 We keep each finding here with the fix now in the plan and the test or run that covers it. The
 project has the cell template, the schematics and layouts of INV_X1, TAP, FILL1, TH12_X1,
 CEL2_SS_X1, CEL2_MAJ_X1 and DRAND2_DOM_X1, their characterisation with Liberty at both corners,
-Verilog models and datasheets, the routed block muller4, and a CI run of ``signoff run`` on the
-birch configuration. Many covering tests belong to parts that are not built yet, and the table
+Verilog models and datasheets, the routed block muller4, the sizing loop of CEL2_SS_X1 with its
+handshake and flip benches, and a CI run of ``signoff run`` on the birch configuration. Many covering tests belong to parts that are not built yet, and the table
 says so where that is the case. Every such part has a row under a plan key in the pending list.
 
 .. list-table::
@@ -72,7 +72,9 @@ says so where that is the case. Every such part has a row under a plan key in th
      - Sign-off keys are used only for items that fail. Unbuilt parts and missed stretch targets
        get rows under our own ``plan:`` key, which ``signoff`` prints and leaves alone (the plan,
        Open items).
-     - CI prints the pending list, plan rows included, in every run.
+     - CI prints the pending list, plan rows included, in every run. The sizing loop's saving of
+       7.6 % is such a miss, and ``signoff`` prints it as a note while its row stands under
+       ``plan:target:cel2_energy_saving``.
    * - 6
      - The keeper-cut patch breaks LVS, after which ``signoff`` probes only nets labelled in the top
        cell. ``v(xdut.dt)`` is then unknown and ngspice stops, and an error does not count as a

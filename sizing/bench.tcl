@@ -16,6 +16,17 @@ proc bench::slurp {path} {
 # Writes deck.sp into folder: the header of the corner, then the bench with
 # its instance of cell pointed at the subcircuit name in netlist.
 proc bench::write {folder bench netlist cell name corner} {
+    set header [list \
+        ".lib cornerMOSlv.lib mos_[cells::corner $corner process]" \
+        ".temp [cells::corner $corner temp]" \
+        ".param vdd=[cells::corner $corner vdd]" \
+        ".include [file normalize $netlist]"]
+    bench::deck $folder $bench $cell $name "$name at $corner" $header
+}
+
+# Writes deck.sp into folder from a bench, with the header lines after its
+# title and every instance of cell renamed to name.
+proc bench::deck {folder bench cell name about header} {
     set lines [split [string trimright [slurp $bench] \n] \n]
     if {[llength $lines] < 2 || ![string match {\**} [lindex $lines 0]]} {
         error "bench: $bench has no title line"
@@ -33,14 +44,9 @@ proc bench::write {folder bench netlist cell name corner} {
     if {$found == 0} {
         error "bench: $bench has no instance of $cell"
     }
-    set header [list "[lindex $lines 0], $name at $corner" \
-        ".lib cornerMOSlv.lib mos_[cells::corner $corner process]" \
-        ".temp [cells::corner $corner temp]" \
-        ".param vdd=[cells::corner $corner vdd]" \
-        ".include [file normalize $netlist]"]
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [concat $header $body] \n]
+    puts $channel [join [concat [list "[lindex $lines 0], $about"] $header $body] \n]
     close $channel
 }
 

@@ -355,37 +355,55 @@ test limit-1.4 {bound that is not a number} -body {
 } -returnCodes error -result {sizing: min of row cel2_flip_margin is '15O', not a number}
 
 # SAVING
-test saving-1.1 {final point against the start} -body {
-    format %.2f [saving [input record_good.csv]]
-} -result 25.00
+test saving-1.1 {start energy of the record at a corner} -body {
+    saving::start [input record_good.csv] typ_1p20V_25C
+} -result 40.000
 
-test saving-1.2 {the start as the final point saves nothing} -body {
-    saving [input record_start_final.csv]
-} -result 0.0
+test saving-1.2 {a lower energy saves, a higher one does not} -body {
+    list [saving::percent 40.0 30.0] [format %.2f [saving::percent 30.0 40.0]]
+} -result {25.0 -33.33}
 
-test saving-1.3 {no final point} -body {
-    saving [input record_no_final.csv]
-} -returnCodes error -result {record: 0 rows are marked final}
+test saving-1.3 {energy of no sign} -body {
+    saving::percent 40.0 0
+} -returnCodes error -result {saving: energies must be positive, not 40.0 and 0}
 
-test saving-1.4 {two final points} -body {
-    saving [input record_two_finals.csv]
-} -returnCodes error -result {record: 2 rows are marked final}
+test saving-1.4 {garbled start energy} -body {
+    saving::start [input record_garbled_start.csv] typ_1p20V_25C
+} -returnCodes error -result {record: energy_fj.typ_1p20V_25C is '4O.000', not a number}
 
-test saving-1.5 {garbled energy} -body {
-    saving [input record_garbled.csv]
-} -returnCodes error -result {record: energy_fj.typ_1p20V_25C is '3O.000', not a number}
+test saving-1.5 {corner that the record does not hold} -body {
+    saving::start [input record_good.csv] slow_1p08V_125C
+} -returnCodes error -result {record: no column energy_fj.slow_1p08V_125C}
 
-test saving-1.6 {row cut short} -body {
-    saving [input record_short_row.csv]
-} -returnCodes error -match glob -result {record: *record_short_row.csv:3 has 4 fields for 5 columns}
-
-test saving-1.7 {no start row} -body {
-    saving [input record_no_start.csv]
+test saving-1.6 {no start row} -body {
+    saving::start [input record_no_start.csv] typ_1p20V_25C
 } -returnCodes error -match glob -result {saving: the first row of * is no start point}
 
+test saving-1.7 {row cut short} -body {
+    saving::start [input record_short_row.csv] typ_1p20V_25C
+} -returnCodes error -match glob -result {record: *record_short_row.csv:3 has 4 fields for 5 columns}
+
 test saving-1.8 {no record} -body {
-    saving [input absent.csv]
+    saving::start [input absent.csv] typ_1p20V_25C
 } -returnCodes error -match glob -result {record: cannot read *absent.csv}
+
+test saving-1.9 {run outside signoff} -body {
+    saving::main [input record_good.csv]
+} -returnCodes error -result {saving: SIGNOFF_CORNER is not set; signoff runs this bench}
+
+# The capacitive cell takes 17.28 fJ a handshake, against the record's 40 fJ.
+test saving-2.1 {whole bench on a cell of known energy} -setup {
+    set folder [file join $scratch saving]
+    file mkdir $folder
+    array set ::env [list SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_DIR $folder \
+        SIGNOFF_HEADER [input header.spice] SIGNOFF_NETLIST [input capacitive.spice]]
+} -body {
+    saving::main [input record_good.csv]
+} -cleanup {
+    foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        unset ::env($name)
+    }
+} -output "start_fj = 40.000\nenergy_fj = 17.280\nsaving_pct = 56.80\n"
 
 # RECORD
 test record-1.1 {header with a column twice} -body {
@@ -416,6 +434,8 @@ test record-1.4 {a row that does not fit the header is not written} -body {
 
 # ENERGY CROSS-CHECK
 # The loop's final point in record_good.csv takes 30.000 fJ at the typical corner.
+# A loop that dropped the input sources' charge (a fifth of the energy) would
+# give 24 fJ here and fail.
 test energy-1.1 {signoff's value of the typical corner} -body {
     energy::signoff [input values_good.csv] cel2_handshake_energy typ_1p20V_25C
 } -result 30.000
@@ -435,7 +455,19 @@ test energy-1.4 {just past 2 % on both sides} -body {
         [energy::main [input record_good.csv] [input values_low.csv]]
 } -match glob -output * -result {0 0}
 
-test energy-1.5 {no value from signoff} -body {
+test energy-1.5 {no final point in the loop's record} -body {
+    energy::main [input record_no_final.csv] [input values_good.csv]
+} -returnCodes error -result {record: 0 rows are marked final}
+
+test energy-1.6 {two final points} -body {
+    energy::main [input record_two_finals.csv] [input values_good.csv]
+} -returnCodes error -result {record: 2 rows are marked final}
+
+test energy-1.7 {garbled final energy} -body {
+    energy::main [input record_garbled.csv] [input values_good.csv]
+} -returnCodes error -result {record: energy_fj.typ_1p20V_25C is '3O.000', not a number}
+
+test energy-1.8 {no value from signoff} -body {
     energy::main [input record_good.csv] [input values_missing.csv]
 } -returnCodes error -match glob -result {energy: *values_missing.csv has 0 values of cel2_handshake_energy at typ_1p20V_25C}
 

@@ -65,7 +65,7 @@ C {devices/iopin.sym} -160 -240 2 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -160 200 2 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MP1
 l=0.13u
-w=1.26u
+w=1.02u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -73,7 +73,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP2
 l=0.13u
-w=1.26u
+w=1.02u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -81,7 +81,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN2
 l=0.13u
-w=0.84u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -89,7 +89,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MN1
 l=0.13u
-w=0.84u
+w=0.60u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +113,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -100 0 0 {name=MPO
 l=0.13u
-w=1.12u
+w=0.94u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -121,7 +121,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=MNO
 l=0.13u
-w=0.74u
+w=0.56u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -31,8 +31,8 @@ module CEL2_SS_X1 (A, B, Y);
   CEL2_SS_X1_state state (Y, A, B);
 
   specify
-    (A => Y) = (0.130, 0.163);
-    (B => Y) = (0.135, 0.169);
+    (A => Y) = (0.150, 0.194);
+    (B => Y) = (0.156, 0.199);
   endspecify
 endmodule
 `endcelldefine

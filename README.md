@@ -9,9 +9,10 @@ netlist and draw the cell in Magic with the PDK's tech file on our own 12-track 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, draws every cell, extracts it with `signoff extract`, characterises it, writes LEF, Liberty, Verilog and datasheets, and places and routes the block muller4, all under `build/` |
+| `make` | netlists every schematic, draws every cell, extracts it with `signoff extract`, characterises it, writes LEF, Liberty, Verilog and datasheets, places and routes the block muller4 and runs the sizing loop, all under `build/` |
 | `make block` | places and routes muller4 with OpenROAD and merges its GDS (`build/block/muller4/`) |
-| `make check` | runs our own tests, `make`, the energy cross-check, the block and `signoff run signoff/birch.toml`, timing each stage into `build/stages.txt` |
+| `make sizing` | runs the sizing loop of CEL2_SS_X1 (`build/sizing/`) and fails when it ends on another schematic than the committed one |
+| `make check` | runs our own tests, `make`, the INV_X1 energy cross-check, the block, the sizing loop, `signoff run signoff/birch.toml` and then the loop's energy against signoff's (`make energy-crosscheck`), timing each stage into `build/stages.txt` |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones in `views/` and `doc/datasheets` |
 | `bash .ci/run` | what CI runs: installs the Debian packages, runs `make check`, prints `signoff/pending` and the stage times |
 
@@ -58,6 +59,26 @@ The areas are the `area_um2` figures of `signoff run signoff/birch.toml` on the 
 drawn. Every cell is tapless except TAP, which a row needs at both ends and at most every 80
 sites. DRAND2_DOM_X1 ties the substrate itself through the ptap1 guard ring round its N devices,
 but its NWell still needs a TAP in the row.
+
+## Sizing
+
+CEL2_SS_X1 is sized by `sizing/cel2_ss.tcl` for the least energy per four-phase handshake at 1.2 V,
+as `doc/sizing/cel2_ss.md` describes. The loop starts from `tests/cases/cel2_ss_start.sch`. For each
+of its 24 evaluations it writes a schematic into `build/sizing/eval_NN/`, netlists it with xschem,
+draws it in Magic as `CEL2_SS_X1_ENN` with the cell's own layout script, extracts it with
+`signoff extract` on a configuration in that folder, and runs the benches `cel2_handshake` and
+`cel2_flip` at both corners in our own ngspice runs (`sizing/bench.tcl`, one thread a run, runs in
+parallel up to the cores). `build/sizing/record.csv` holds every evaluation, and
+`build/sizing/CEL2_SS_X1.sch` the final point, which must equal the committed schematic.
+
+| Bench | Row | Bound |
+|---|---|---|
+| `cel2_flip` | cel2_flip_margin (specification) | at least 150 mV at both corners |
+| `cel2_handshake` | cel2_handshake_energy (project) | at most 38.29 fJ, the hand-sized start's energy at 1.2 V |
+| `cel2_sizing` | cel2_energy_saving (specification, stretch) | at least 10 %: `sizing/saving.tcl` simulates the committed cell's handshake and compares it with the start point in the loop's record |
+
+The loop saves 7.6 % at 1.2 V (38.29 to 35.38 fJ per handshake into 5 fF), so the stretch row is
+missed and listed in `signoff/pending`.
 
 ## Views
 
@@ -174,6 +195,7 @@ that must fail.
 | Fault | Patch | Must fail |
 |---|---|---|
 | keeper_widened | CEL2_SS_X1 with both keepers 0.90 um wide, so the stack cannot flip them | logic |
+| keeper_margin | CEL2_SS_X1 with both keepers 0.36 um wide, so it still works with full-swing inputs but flips only from levels within about 80 mV of a rail | the cel2_flip_margin row |
 | drand2_swap | DRAND2_DOM_X1 with A_T and B_F exchanged in the schematic and the layout's pins | logic |
 
 ## Layout
@@ -184,7 +206,9 @@ that must fail.
 - `layout/netlist.tcl` reads W, L and ng from the xschem netlist, `layout/rows.tcl` places the
   N and P rows column by column, and `layout/draw.tcl` paints them in Magic with gate contacts,
   Metal1 wires, pins on access points, rails, NWell and the pSD mask hint.
-- `cells/CELL/CELL.tcl` lists the rows, gate contacts, wires and pins of one cell.
+- `cells/CELL/CELL.tcl` lists the rows, gate contacts, wires and pins of one cell. A wire can
+  start in the middle of a diffusion strap (`n4`, `p4` for column 4), so it stays connected when
+  the sizing loop narrows the device beside it.
 - Our own tests are in `tests/` (`tclsh tests/run.tcl`). A case that fails is listed with its
   reason in `tests/misses.txt` and does not fail CI.
 
