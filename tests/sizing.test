@@ -122,32 +122,32 @@ test handshake-1.2 {rise before fall, both positive} -body {
 
 # FIGURES
 test figures-1.1 {echoed figures only, meas lines left alone} -body {
-    bench::figures [input good.log] {energy_fj supply_fj input_fj}
+    bench::figures [input good.txt] {energy_fj supply_fj input_fj}
 } -result {energy_fj 35.463 supply_fj 28.243 input_fj 7.22}
 
 test figures-1.2 {missing figure} -body {
-    bench::figures [input missing.log] {energy_fj input_fj}
-} -returnCodes error -match glob -result {bench: *missing.log has no input_fj}
+    bench::figures [input missing.txt] {energy_fj input_fj}
+} -returnCodes error -match glob -result {bench: *missing.txt has no input_fj}
 
 test figures-1.3 {garbled number} -body {
-    bench::figures [input garbled.log] {energy_fj}
-} -returnCodes error -match glob -result {spice: *garbled.log:1: energy_fj is '35.4.63', not a number}
+    bench::figures [input garbled.txt] {energy_fj}
+} -returnCodes error -match glob -result {spice: *garbled.txt:1: energy_fj is '35.4.63', not a number}
 
 test figures-1.4 {empty value} -body {
-    bench::figures [input empty.log] {energy_fj}
+    bench::figures [input empty.txt] {energy_fj}
 } -returnCodes error -match glob -result {*energy_fj is '', not a number}
 
 test figures-1.5 {printed twice} -body {
-    bench::figures [input twice.log] {energy_fj}
-} -returnCodes error -match glob -result {bench: *twice.log:4: energy_fj is printed twice}
+    bench::figures [input twice.txt] {energy_fj}
+} -returnCodes error -match glob -result {bench: *twice.txt:4: energy_fj is printed twice}
 
 test figures-1.6 {error line} -body {
-    bench::figures [input error.log] {energy_fj}
-} -returnCodes error -match glob -result {bench: *error.log:1: Error: no such vector input_fj}
+    bench::figures [input error.txt] {energy_fj}
+} -returnCodes error -match glob -result {bench: *error.txt:1: Error: no such vector input_fj}
 
 test figures-1.7 {no log} -body {
-    bench::figures [input absent.log] {energy_fj}
-} -returnCodes error -match glob -result {bench: cannot read *absent.log}
+    bench::figures [input absent.txt] {energy_fj}
+} -returnCodes error -match glob -result {bench: cannot read *absent.txt}
 
 # DECK
 test deck-1.1 {instance renamed, header added} -body {
