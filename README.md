@@ -77,8 +77,10 @@ parallel up to the cores). `build/sizing/record.csv` holds every evaluation, and
 | `cel2_handshake` | cel2_handshake_energy (project) | at most 38.29 fJ, the hand-sized start's energy at 1.2 V |
 | `cel2_sizing` | cel2_energy_saving (specification, stretch) | at least 10 %: `sizing/saving.tcl` simulates the committed cell's handshake and compares it with the start point in the loop's record |
 
-The loop saves 7.6 % at 1.2 V (38.29 to 35.38 fJ per handshake into 5 fF), so the stretch row is
-missed and listed in `signoff/pending`.
+In the CI run of commit 902dc15 on two cores the loop took 163 s and saved 7.6 % at 1.2 V (38.29
+to 35.38 fJ per handshake into 5 fF), so the stretch row is missed and listed in
+`signoff/pending`. `signoff` measured the same 35.38 fJ on the committed cell and a flip margin of
+290.8 mV at the slow corner.
 
 ## Views
 
@@ -97,8 +99,8 @@ The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, th
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
 with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
-66 processes, which ran in 306 s on two cores in the CI run of commit ce5c185 (characterisation
-stage 326 s, the whole CI run under 7 minutes).
+66 processes, which ran in 288 s on two cores in the CI run of commit 902dc15 (characterisation
+stage 308 s, the whole CI run 9 min 12 s).
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to

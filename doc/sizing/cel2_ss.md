@@ -21,8 +21,8 @@ checked. A run whose ends do not bracket the flip, or whose bracket is still wid
 the 12 steps, prints no figures and exits with an error.
 
 The energy definition was checked against a behavioural cell of known capacitance (2 fF on each
-input, 3 fF on Y) in `tests/sizing.test`. The bench gives 11.52 fJ from VDD and 5.76 fJ from the
-inputs, as the hand calculation does, within 1 %.
+input, 3 fF on Y) in `tests/sizing.test`. The hand calculation gives 11.52 fJ from VDD and 5.76 fJ
+from the inputs, and the test holds the bench to both within 1 %.
 
 ## Search
 
@@ -36,8 +36,9 @@ inputs, as the hand calculation does, within 1 %.
 
 The search is a coordinate search with the step schedule 0.12, 0.06 and 0.03 um and exactly 24
 evaluations, the start included. Each step makes one pass over the coordinates. A coordinate moves
-down first, keeps moving while each move lowers the energy, and tries the other direction only when
-its first move fails. A point is feasible when:
+first in the direction that last lowered the energy (down at the start), keeps moving while each
+move lowers it, and tries the other direction only when its first move fails. A point is feasible
+when:
 
 - the flip margin is at least 150 mV at both corners (the specification's cel2_flip_margin);
 - the B-to-Y rise and fall delays are within 1.2 times the start's, corner by corner;
@@ -45,13 +46,16 @@ its first move fails. A point is feasible when:
 
 Below 0.30 um a contacted diffusion is taller than its gate, and Magic flags the step. The upper
 ends of the ranges are the widest widths that Magic draws clean with the other devices at their
-start widths. The layout script's X wires start on their straps, so the cell connects at every
-width in the ranges.
+start widths. Each end was drawn and extracted that way, one coordinate at a time, before the
+ranges were set. The layout script's X wires start on their straps, so the cell stays connected
+when the stack narrows. A point that Magic cannot draw or that `signoff extract` cannot match
+stops the loop with an error.
 
 ## Results
 
-These figures are from the CI run named in the closing line below. The energy is per 0-1-0
-handshake into 5 fF, and the delays run from B.
+These figures are from the CI run of commit 902dc15 on two cores, where the loop took 163 s. The
+energy is per 0-1-0 handshake into 5 fF, and the delays run from B. `signoff` measured the same
+energies, delays and margins on the committed cell in that run.
 
 | Figure | Start, typ | Final, typ | Start, slow | Final, slow |
 |---|---|---|---|---|
