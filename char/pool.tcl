@@ -34,11 +34,16 @@ proc pool::run {folders workers} {
     return $failed
 }
 
+# Starts the next run that can start. A folder that cannot is a failed run,
+# and the one after it takes its place.
 proc pool::next {} {
     variable queue
     variable failed
-    set queue [lassign $queue folder]
-    if {[catch {pool::start $folder} message]} {
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue folder]
+        if {![catch {pool::start $folder} message]} {
+            return
+        }
         lappend failed $folder $message
     }
 }

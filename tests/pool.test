@@ -33,7 +33,18 @@ test pool-1.3 {a deck that ngspice cannot run fails, a good one does not} -body 
     list [llength $failures] [lindex $failures 0] [file exists [file join $good ngspice.log]]
 } -result [list 2 [file join $scratch bad] 1]
 
-test pool-1.4 {no workers} -body {
+test pool-1.4 {a folder that cannot start does not stop the rest of the queue} -body {
+    set good [file join $scratch good]
+    set again [file join $scratch again]
+    file mkdir $again
+    file copy -force [file join $good deck.sp] [file join $again deck.sp]
+    file delete -force [file join $good ngspice.log]
+    set failures [pool::run [list $good [file join $scratch empty] $again] 1]
+    list [dict keys $failures] [file exists [file join $good ngspice.log]] \
+        [file exists [file join $again ngspice.log]]
+} -result [list [list [file join $scratch empty]] 1 1]
+
+test pool-1.5 {no workers} -body {
     pool::run {} 0
 } -returnCodes error -result {pool: workers must be a whole number above zero, not '0'}
 

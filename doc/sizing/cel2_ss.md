@@ -34,8 +34,10 @@ from the inputs, and the test holds the bench to both within 1 %.
 | out_p | MPO | 1.12 | 0.30 to 1.29 | 0.94 |
 | out_n | MNO | 0.74 | 0.30 to 0.90 | 0.56 |
 
-The search is a coordinate search with the step schedule 0.12, 0.06 and 0.03 um and exactly 24
-evaluations, the start included. Each step makes one pass over the coordinates. A coordinate moves
+The search is a coordinate search with the step schedule 0.12, 0.06 and 0.03 um and a count of 24
+evaluations, the start included. It would stop short of the count only if a whole pass at the last
+step found no new point inside the ranges. Each step makes one pass over the coordinates, and the
+last step repeats until the count is spent. A coordinate moves
 first in the direction that last lowered the energy (down at the start), keeps moving while each
 move lowers it, and tries the other direction only when its first move fails. A point is feasible
 when:
