@@ -8,8 +8,8 @@ KIT := $(PDK_ROOT)/$(PDK)
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-CELLS := INV_X1 TAP FILL1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
-LOGIC_CELLS := INV_X1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1
+CELLS := INV_X1 TAP FILL1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1 DRXOR2_DOM_X1
+LOGIC_CELLS := INV_X1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1 DRXOR2_DOM_X1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) tech/template.tcl
 CHAR_RUN := $(addprefix char/,run.tcl cells.tcl deck.tcl spice.tcl tables.tcl liberty.tcl pool.tcl)
@@ -70,6 +70,16 @@ verilog: $(LOGIC_CELLS:%=build/views/verilog/%.v)
 build/views/verilog/%.v: $(TYPICAL_LIB) char/verilog.tcl char/liberty.tcl char/cells.tcl char/deck.tcl
 	tclsh char/verilog.tcl $(TYPICAL_LIB) $(@D) $*
 
+# KEEPER
+DOMINO_CELLS := $(filter %_DOM_X1,$(LOGIC_CELLS))
+KEEPERS := $(DOMINO_CELLS:%=build/char/keeper/%.dict)
+KEEPER_RUN := char/keeper.tcl char/expose.tcl char/cells.tcl char/spice.tcl char/pool.tcl sizing/bench.tcl
+
+build/char/keeper/%.dict: build/extracted/%.spice $(KEEPER_RUN)
+	@mkdir -p build/log
+	tclsh char/keeper.tcl $* > build/log/$*.keeper.log 2>&1 || { tail -n 20 build/log/$*.keeper.log; exit 1; }
+	cat build/log/$*.keeper.log
+
 # DATASHEETS
 datasheets: $(CELLS:%=build/views/doc/%.md) $(CELLS:%=build/views/doc/%.svg)
 
@@ -77,7 +87,8 @@ build/views/doc/%.svg: build/gds/%.gds build/views/lef/%.lef char/picture.py
 	@mkdir -p $(@D)
 	klayout -zz -r char/picture.py -rd gds=$< -rd svg=$@
 
-build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl char/deck.tcl
+build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl char/deck.tcl \
+  $$(filter build/char/keeper/$$*.dict,$(KEEPERS))
 	tclsh char/datasheet.tcl $(@D) $*
 
 # CROSS-CHECK
@@ -128,6 +139,13 @@ build/sizing/record.csv build/sizing/CEL2_SS_X1.sch &: $(SIZING_SOURCES) build/g
 # The loop's final energy against signoff's run of the same bench
 energy-crosscheck:
 	tclsh sizing/crosscheck.tcl build/sizing/record.csv build/signoff/birch/spec/values.csv
+
+# The unkept DT's slope against I_leak/C, on a keeper-cut copy of DRAND2_DOM_X1
+# that the script draws from the fault's patch in build/crosscheck/droop
+.PHONY: droop-crosscheck
+droop-crosscheck: build/schematic/DRAND2_DOM_X1.spice build/gds/DRAND2_DOM_X1.gds build/extracted/DRAND2_DOM_X1.spice
+	@mkdir -p build/crosscheck
+	set -o pipefail; tclsh char/droop.tcl 2>&1 | tee build/crosscheck/droop.txt
 
 # Copies the rebuilt views over the committed ones.
 views: all

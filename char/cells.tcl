@@ -157,6 +157,62 @@ namespace eval cells {
                 {pin EN edge rise when "!A_T&!A_F&!B_T&!B_F" start {} set {}}
                 {pin EN edge fall when "!A_T&!A_F&!B_T&!B_F" start {} set {EN 1}}
             }
+        } \
+        DRXOR2_DOM_X1 {
+            ports {A_T A_F B_T B_F EN Y_T Y_F VDD VSS}
+            inputs {A_T A_F B_T B_F EN}
+            outputs {Y_T "EN&(A_T&B_F|A_F&B_T)" Y_F "EN&(A_T&B_T|A_F&B_F)"}
+            precharge "!EN"
+            arcs {
+                {pin A_T edge rise to Y_T out rise when "EN&B_F" start {} set {EN 1 B_F 1}}
+                {pin B_F edge rise to Y_T out rise when "EN&A_T" start {} set {EN 1 A_T 1}}
+                {pin A_F edge rise to Y_T out rise when "EN&B_T" start {} set {EN 1 B_T 1}}
+                {pin B_T edge rise to Y_T out rise when "EN&A_F" start {} set {EN 1 A_F 1}}
+                {pin EN edge rise to Y_T out rise when "A_T&B_F" start {} set {A_T 1 B_F 1}}
+                {pin EN edge fall to Y_T out fall when "A_T&B_F" start {} set {EN 1 A_T 1 B_F 1}}
+                {pin EN edge rise to Y_T out rise when "A_F&B_T" start {} set {A_F 1 B_T 1}}
+                {pin EN edge fall to Y_T out fall when "A_F&B_T" start {} set {EN 1 A_F 1 B_T 1}}
+                {pin A_T edge rise to Y_F out rise when "EN&B_T" start {} set {EN 1 B_T 1}}
+                {pin B_T edge rise to Y_F out rise when "EN&A_T" start {} set {EN 1 A_T 1}}
+                {pin A_F edge rise to Y_F out rise when "EN&B_F" start {} set {EN 1 B_F 1}}
+                {pin B_F edge rise to Y_F out rise when "EN&A_F" start {} set {EN 1 A_F 1}}
+                {pin EN edge rise to Y_F out rise when "A_T&B_T" start {} set {A_T 1 B_T 1}}
+                {pin EN edge fall to Y_F out fall when "A_T&B_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {pin EN edge rise to Y_F out rise when "A_F&B_F" start {} set {A_F 1 B_F 1}}
+                {pin EN edge fall to Y_F out fall when "A_F&B_F" start {} set {EN 1 A_F 1 B_F 1}}
+            }
+            states {
+                {when "!EN&!A_T&!A_F&!B_T&!B_F" start {} set {}}
+                {when "EN&A_T&!A_F&!B_T&B_F&!Y_F" start {} set {EN 1 A_T 1 B_F 1}}
+                {when "EN&A_T&!A_F&B_T&!B_F&!Y_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {when "EN&!A_T&!A_F&!B_T&!B_F&!Y_T&!Y_F" start {} set {EN 1}}
+                {when "EN&!A_T&!A_F&!B_T&!B_F&Y_T&!Y_F" start {} set {EN 1}}
+                {when "EN&!A_T&!A_F&!B_T&!B_F&!Y_T&Y_F" start {} set {EN 1}}
+            }
+            hidden {
+                {pin A_T edge rise when "!EN" start {} set {}}
+                {pin A_T edge fall when "!EN" start {} set {A_T 1}}
+                {pin A_T edge rise when "EN&!B_T&!B_F" start {} set {EN 1}}
+                {pin A_T edge fall when "EN&B_F" start {} set {EN 1 A_T 1 B_F 1}}
+                {pin A_T edge fall when "EN&B_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {pin A_F edge rise when "!EN" start {} set {}}
+                {pin A_F edge fall when "!EN" start {} set {A_F 1}}
+                {pin A_F edge rise when "EN&!B_T&!B_F" start {} set {EN 1}}
+                {pin A_F edge fall when "EN&B_T" start {} set {EN 1 A_F 1 B_T 1}}
+                {pin A_F edge fall when "EN&B_F" start {} set {EN 1 A_F 1 B_F 1}}
+                {pin B_T edge rise when "!EN" start {} set {}}
+                {pin B_T edge fall when "!EN" start {} set {B_T 1}}
+                {pin B_T edge rise when "EN&!A_T&!A_F" start {} set {EN 1}}
+                {pin B_T edge fall when "EN&A_F" start {} set {EN 1 A_F 1 B_T 1}}
+                {pin B_T edge fall when "EN&A_T" start {} set {EN 1 A_T 1 B_T 1}}
+                {pin B_F edge rise when "!EN" start {} set {}}
+                {pin B_F edge fall when "!EN" start {} set {B_F 1}}
+                {pin B_F edge rise when "EN&!A_T&!A_F" start {} set {EN 1}}
+                {pin B_F edge fall when "EN&A_T" start {} set {EN 1 A_T 1 B_F 1}}
+                {pin B_F edge fall when "EN&A_F" start {} set {EN 1 A_F 1 B_F 1}}
+                {pin EN edge rise when "!A_T&!A_F&!B_T&!B_F" start {} set {}}
+                {pin EN edge fall when "!A_T&!A_F&!B_T&!B_F" start {} set {EN 1}}
+            }
         }]
 
     # Output pins, and the function or internal node of each

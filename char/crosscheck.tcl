@@ -99,7 +99,7 @@ namespace eval crosscheck {
         variable load
         variable tolerance
         set vdd [cells::corner $corner vdd]
-        set point [run [file join $::root build crosscheck]]
+        set point [run [file join $::root build crosscheck INV_X1]]
         set window 10.5e-9
         set measured [expr {$vdd * (-[dict get $point qdd] + [dict get $point ileak] * $window)}]
         set switching [expr {$load * 1e-12 * $vdd * $vdd}]

@@ -5,6 +5,7 @@ foreach part {char/cells char/deck char/liberty tech/template} {
 
 namespace eval datasheet {
     variable root $::root
+    variable keepers [file join build char keeper]     ;# keeper results, from the root
 
     # What each cell is, and the sign-off bench of a cell without logic
     variable descriptions {
@@ -27,6 +28,11 @@ namespace eval datasheet {
             summary "a dual-rail domino AND2"
             detail "The pull-down is footed and sits in a ptap1 guard ring, and each dynamic\
                 node has a full keeper."
+        }
+        DRXOR2_DOM_X1 {
+            summary "a dual-rail domino XOR2"
+            detail "Each rail pulls down through two branches of the minterms, each with its own\
+                foot, in a ptap1 guard ring, and each dynamic node has a full keeper."
         }
     }
 
@@ -470,6 +476,126 @@ namespace eval datasheet {
         list "## Leakage" "" {*}[grid [list State {*}[columns Leakage pW]] $rows]
     }
 
+    # KEEPER
+    # The keeper results of a domino cell, by corner and output, checked for
+    # every figure that the page prints.
+    proc margins {name} {
+        variable keepers
+        set relative [file join $keepers $name.dict]
+        set data [string trim [slurp $relative]]
+        if {[catch {dict size $data}]} {
+            error "datasheet: $relative is not a dictionary"
+        }
+        foreach corner [dict keys $::cells::corners] {
+            foreach output [cells::outputs $name] {
+                foreach key {node vm_mv weakest eval_ratio precharge_ratio} {
+                    if {![dict exists $data $corner $output $key]} {
+                        error "datasheet: $relative has no $key of $output at $corner"
+                    }
+                }
+                foreach key {vm_mv eval_ratio precharge_ratio} {
+                    set value [dict get $data $corner $output $key]
+                    if {![string is double -strict $value] || $value != $value} {
+                        error "datasheet: $relative gives $key of $output at $corner as '$value'"
+                    }
+                }
+            }
+        }
+        return $data
+    }
+
+    # The corner of the slow process, where the keeper margins are stated
+    proc slowest {} {
+        set found [lmap {corner entry} $::cells::corners {
+            expr {[dict get $entry process] eq "ss" ? $corner : [continue]}
+        }]
+        if {[llength $found] != 1} {
+            error "datasheet: the corners have [llength $found] of the ss process, not one"
+        }
+        lindex $found 0
+    }
+
+    proc keeper {name} {
+        set data [margins $name]
+        lassign [clock $name] clock evaluate
+        set high [expr {$evaluate ? "high" : "low"}]
+        set low [expr {$evaluate ? "low" : "high"}]
+        set outputs [cells::outputs $name]
+
+        set rows {}
+        foreach corner [dict keys $::cells::corners] {
+            foreach output $outputs {
+                set figures [dict get $data $corner $output]
+                lappend rows [list $corner "$output ([dict get $figures node])" \
+                    [format %.1f [dict get $figures vm_mv]] [dict get $figures weakest] \
+                    [format %.2f [dict get $figures eval_ratio]] \
+                    [format %.2f [dict get $figures precharge_ratio]]]
+            }
+        }
+
+        set slow [slowest]
+        set evaluation {}
+        set precharge {}
+        set losing {}
+        foreach output $outputs {
+            set figures [dict get $data $slow $output]
+            lappend evaluation [format "%.2f (%s)" [dict get $figures eval_ratio] $output]
+            lappend precharge [format "%.2f (%s)" [dict get $figures precharge_ratio] $output]
+            foreach {key what} {eval_ratio "the evaluation of" precharge_ratio "the precharge of"} {
+                if {[dict get $figures $key] <= 1} {
+                    lappend losing "$what $output"
+                }
+            }
+        }
+        set margin "The keeper margin is stated at the slow corner ($slow), where the weakest\
+            branch carries [words $evaluation] times the keeper PMOS current and the precharge\
+            PMOS [words $precharge] times the keeper NMOS current."
+        if {[llength $losing] > 0} {
+            append margin " The keeper is not overpowered there in [words $losing]."
+        }
+
+        list "## Keeper" "" "Each rail's keeper is ratioed against two devices. When the rail\
+            evaluates, the weakest single branch of its pull-down must overpower the keeper PMOS,\
+            and when $clock goes $low on an evaluated node, the precharge PMOS must overpower the\
+            keeper NMOS. The currents were taken from ngspice operating points on the extracted\
+            netlist with the dynamic node held at VM, the level at which the output inverter,\
+            with its output free, gives an output equal to its input. With $clock $high and the\
+            output held low, I_keeperP is the node current with the inputs null and I_eval is its\
+            change when the branch's inputs rise. With the output held high, I_keeperN is the\
+            node current with $clock $high and I_precharge is its change when $clock goes $low." \
+            "" {*}[grid {Corner Rail "VM (mV)" "Weakest branch" "I_eval / I_keeperP" \
+                "I_precharge / I_keeperN"} $rows] "" $margin
+    }
+
+    # The hold bench's kick_mv by corner, the dip that an input edge couples
+    # into the held high node of output through the top series device, set
+    # against the room between VDD and that rail's VM.
+    proc kick {name output kicks} {
+        set data [margins $name]
+        if {$output ni [cells::outputs $name]} {
+            error "datasheet: $name has no output $output"
+        }
+        set rows {}
+        foreach corner [dict keys $::cells::corners] {
+            if {![dict exists $kicks $corner]} {
+                error "datasheet: no kick_mv of $name at $corner"
+            }
+            set kick [dict get $kicks $corner]
+            if {![string is double -strict $kick] || $kick != $kick || $kick < 0} {
+                error "datasheet: kick_mv of $name at $corner is '$kick'"
+            }
+            set room [expr {[cells::corner $corner vdd] * 1e3 - [dict get $data $corner $output vm_mv]}]
+            lappend rows [list $corner [format %.1f $kick] [format %.1f $room] \
+                [format %.1f [expr {$room - $kick}]]]
+        }
+        set node [dict get $data [lindex [dict keys $::cells::corners] 0] $output node]
+        list "An input edge that returns to null couples into the held high $node through the\
+            top device of the series stack. The hold bench measures this dip as kick_mv, and\
+            $node must stay above VM so that $output does not move. The margin is the room\
+            between VDD and VM less the kick." \
+            "" {*}[grid [list Corner "Kick on $node (mV)" "VDD \u2212 VM (mV)" "Margin (mV)"] $rows]
+    }
+
     proc closing {name logic} {
         set sources [lmap corner [dict keys $::cells::corners] {string cat birch_ $corner .lib}]
         lappend sources $name.lef
@@ -504,6 +630,9 @@ namespace eval datasheet {
         if {$logic} {
             lappend sections [function $name $first] [pins $found] \
                 [timing [lindex $libraries 1] $found] [energy $name $found] [leakage $found]
+            if {[cells::get $name precharge] ne ""} {
+                lappend sections [keeper $name]
+            }
         } else {
             set sentence "$name has no logic and no pins other than [words [dict get $size pins]]."
             if {[dict exists $descriptions $name bench]} {
