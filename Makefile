@@ -176,7 +176,7 @@ check:
 	@$(call STAGE,block,$(MAKE) --no-print-directory block)
 	@$(call STAGE,sizing,$(MAKE) --no-print-directory sizing)
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
-	@$(call STAGE,crosscheck,$(MAKE) --no-print-directory energy-crosscheck)
+	@$(call STAGE,crosscheck,$(MAKE) --no-print-directory energy-crosscheck droop-crosscheck)
 
 clean:
 	rm -rf build

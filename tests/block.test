@@ -105,19 +105,35 @@ test block-3.3 {merge fails on a missing DEF} -body {
 } -match glob -result {1 {merge: no file *absent.def}}
 
 # MULLER4 IN ICARUS
-test block-2.1 {muller4 passes sixteen tokens with the AND of each pair} -body {
+# Runs a copy of the netlist with one patch from tests/faults applied.
+proc patched {name} {
+    set copy [file join $::scratch $name]
+    file mkdir [file join $copy block muller4]
+    file copy -force [file join $::root block muller4 muller4.v] [file join $copy block muller4]
+    exec patch -s -d $copy -p1 -i [file join $::root tests faults $name.patch]
+    pipeline [file join $copy block muller4 muller4.v]
+}
+
+test block-2.1 {muller4 passes a discarded token and sixteen with the sum and AND of each pair} -body {
     pipeline [file join $root block muller4 muller4.v]
-} -result {16 16 {}}
+} -result {17 17 {}}
 
 # The patch exchanges A_F and B_T at the domino AND2, so the pair (1, 1) gives
 # the false rail in each of the four rounds.
-test block-2.2 {muller4 with two nets exchanged fails its testbench} -body {
-    set copy [file join $scratch patched]
-    file mkdir [file join $copy block muller4]
-    file copy -force [file join $root block muller4 muller4.v] [file join $copy block muller4]
-    exec patch -s -d $copy -p1 -i [file join $root tests faults muller4_swap.patch]
-    pipeline [file join $copy block muller4 muller4.v]
-} -result {16 16 {and and and and}}
+test block-2.2 {muller4 with two AND2 nets exchanged fails its testbench} -body {
+    patched muller4_swap
+} -result {17 17 {and and and and}}
+
+# The patch exchanges A_T and B_F at the domino XOR2, whose false rail then
+# never rises. The first checked token (0, 0) stalls stage 1, and the
+# testbench stops at that handshake with the discarded token received.
+test block-2.3 {muller4 with two XOR2 nets exchanged stalls its testbench} -body {
+    patched muller4_xor_swap
+} -result {2 1 ack_rise}
+
+test block-2.4 {missing netlist} -body {
+    pipeline [file join $scratch absent.v]
+} -returnCodes error -match glob -result {*absent.v*}
 
 cleanupTests
 file delete -force $scratch

@@ -1,14 +1,17 @@
-// Four-stage Muller pipeline whose first stage evaluates a dual-rail domino AND2.
-module muller4 (R_IN, A_OUT, A_T, A_F, B_T, B_F, A_IN, R_OUT, Y_T, Y_F);
+// Four-stage Muller pipeline whose first stage is a dual-rail domino half adder.
+module muller4 (R_IN, A_OUT, A_T, A_F, B_T, B_F, A_IN, R_OUT, Y_T, Y_F, S_T, S_F);
   input R_IN, A_OUT, A_T, A_F, B_T, B_F;
-  output A_IN, R_OUT, Y_T, Y_F;
+  output A_IN, R_OUT, Y_T, Y_F, S_T, S_F;
 
-  wire C1, V, C2, C3, C2_N, C3_N, C4_N, A_OUT_N;
+  wire C1, V_Y, V_S, V, C2, C3, C2_N, C3_N, C4_N, A_OUT_N;
 
   // STAGE 1
   CEL2_SS_X1 c1 (.A(R_IN), .B(C2_N), .Y(C1));
   DRAND2_DOM_X1 and2 (.A_T(A_T), .A_F(A_F), .B_T(B_T), .B_F(B_F), .EN(C1), .Y_T(Y_T), .Y_F(Y_F));
-  TH12_X1 valid (.A(Y_T), .B(Y_F), .Y(V));
+  DRXOR2_DOM_X1 xor2 (.A_T(A_T), .A_F(A_F), .B_T(B_T), .B_F(B_F), .EN(C1), .Y_T(S_T), .Y_F(S_F));
+  TH12_X1 valid_y (.A(Y_T), .B(Y_F), .Y(V_Y));
+  TH12_X1 valid_s (.A(S_T), .B(S_F), .Y(V_S));
+  CEL2_MAJ_X1 valid (.A(V_Y), .B(V_S), .Y(V));
   CEL2_MAJ_X1 cj (.A(C1), .B(V), .Y(A_IN));
 
   // STAGES 2 TO 4

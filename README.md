@@ -141,11 +141,12 @@ at that load. CI fails when they differ by more than 10 %.
 
 ## Block
 
-`block/muller4/muller4.v` is a four-stage Muller pipeline whose first stage evaluates
-DRAND2_DOM_X1 and waits for its completion. C1 = C(R_IN, !C2) drives EN, TH12_X1 gives the
-validity V of Y_T and Y_F, and CJ = C(C1, V) is both A_IN and the input of stage 2. Stages 2 to 4
-are C-elements with an INV_X1 on each acknowledge. The netlist is written by hand and has eleven
-instances.
+`block/muller4/muller4.v` is a four-stage Muller pipeline whose first stage is a dual-rail domino
+half adder. C1 = C(R_IN, !C2) drives EN of both DRAND2_DOM_X1 (Y = A AND B) and DRXOR2_DOM_X1
+(S = A XOR B). One TH12_X1 gives the validity of Y and another that of S, and a CEL2_MAJ_X1 joins
+the two. CJ = C(C1, join) is both A_IN and the input of stage 2, so A_IN rises only when Y and S
+are both valid and falls only when both are null. Stages 2 to 4 are C-elements with an INV_X1 on
+each acknowledge. The netlist is written by hand and has fourteen instances.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -155,6 +156,14 @@ instances.
 | A_IN | out | acknowledge to the left |
 | R_OUT | out | request to the right |
 | Y_T, Y_F | out | dual-rail AND of the operands, valid while A_IN is high |
+| S_T, S_F | out | dual-rail XOR of the operands, valid while A_IN is high |
+
+The block has no reset. It is started by draining it (R_IN held low, A_OUT answering R_OUT until
+A_IN and R_OUT stay low) and then passing one token whose results are discarded. The drain alone is
+not enough, because a power-up state with C1 high and one domino rail high (S_T, say) while Y is
+null leaves the join and CJ low, so the drain ends at once with EN high and S held wrong. The
+discarded token always completes, because every validity rises once the operands arrive, and its
+null phase precharges both domino cells. From the second token on, the outputs are right.
 
 `make block` runs `block/flow.tcl` in OpenROAD with `DESIGN=muller4`, then `block/merge.py` in
 KLayout, and leaves `muller4.odb`, `muller4.def`, the router's report `muller4.drc` and
@@ -165,28 +174,33 @@ followpins on the rails with Metal4 stripes. It then places the cells, fills eve
 and routes on Metal2 to Metal4. The flow fails when the router's report is missing, cannot be read
 or lists a violation. `merge.py` fails when a placed cell has no GDS in `build/gds`.
 
-The CI run of commit ce5c185 on two cores gave these figures:
+`make block` on the half-adder netlist gave these figures:
 
 | Figure | Value |
 |---|---|
-| Die | 32.16 x 30.24 um |
-| Core | 24.48 x 20.16 um, four rows of 51 sites |
-| Utilisation | 36.3 % (179.02 um2 of the eleven cells, taps and fillers left out) |
-| TAP, FILL1 | 8, 114 |
-| Wire length | 113 um on Metal2, 85 um on Metal3, none on Metal1 and Metal4 |
+| Die | 37.44 x 35.28 um |
+| Core | 29.76 x 25.20 um, five rows of 62 sites |
+| Utilisation | 37.1 % (278.21 um2 of the fourteen cells, taps and fillers left out) |
+| TAP, FILL1 | 10, 175 |
+| Wire length | 205 um on Metal2, 108 um on Metal3, none on Metal1 and Metal4 |
 | Router violations | 0 |
-| Flow time | 4.6 s of routing, under 0.1 s for the other steps; 7 s for the whole block stage |
+| Flow time | 6.0 s of routing, under 0.1 s for the other steps; 9 s for `make block` |
 
-`signoff run` passes the routed check on the merged GDS: the block uses all seven row cells as now
-drawn, the kit's KLayout DRC finds no violation, and LVS matches its 83 devices.
+`signoff run --only routed` passes the routed check on the merged GDS: the block uses all eight row
+cells as now drawn, the kit's KLayout DRC finds no violation, and LVS matches its 123 devices.
 
 `tests/cases/muller4_tb.v` runs the netlist in Icarus with the committed Verilog models. The
-C-element models hold x from time zero, so the testbench deposits the drained state (every
-C-element low, the domino precharged) and checks it. It then sends sixteen tokens, four rounds of
-the four operand pairs, and checks Y_T and Y_F against the AND of the operands at each rise of
-A_IN. Every wait is bounded by a count of 0.1 ns steps. `tests/faults/muller4_swap.patch`
-exchanges A_F and B_T at the domino AND2 in a copy of the netlist, and `tests/block.test` checks
-that the testbench then fails the pair (1, 1) in all four rounds.
+C-element and domino models hold x from time zero, so the testbench deposits the power-up state
+that the drain cannot clear (C1 high, S_T evaluated and kept, Y null, every other C-element low).
+It drains the block, checks that A_IN and R_OUT stay low with EN still high, and passes the
+discarded token, after which every domino rail must be null. It then sends sixteen tokens, four
+rounds of the four operand pairs, and checks S against the XOR and Y against the AND of the
+operands at each rise of A_IN. Every wait is bounded by a count of 0.1 ns steps, and a handshake
+that does not complete ends the run with a failure. `tests/block.test` runs two patched copies of
+the netlist. `tests/faults/muller4_swap.patch` exchanges A_F and B_T at the domino AND2, and the
+testbench must then fail the pair (1, 1) in all four rounds. `tests/faults/muller4_xor_swap.patch`
+exchanges A_T and B_F at the domino XOR2, whose false rail then never rises, and the testbench must
+stop at the first checked token (0, 0) because A_IN never rises.
 
 ## Faults
 
