@@ -80,6 +80,16 @@ build/char/keeper/%.dict: build/extracted/%.spice $(KEEPER_RUN)
 	tclsh char/keeper.tcl $* > build/log/$*.keeper.log 2>&1 || { tail -n 20 build/log/$*.keeper.log; exit 1; }
 	cat build/log/$*.keeper.log
 
+# HOLD
+HOLDS := $(DOMINO_CELLS:%=build/char/hold/%.dict)
+HOLD_RUN := char/hold.tcl char/cells.tcl char/spice.tcl char/pool.tcl sizing/bench.tcl \
+  benches/drand2_hold.sp benches/drxor2_hold.sp
+
+build/char/hold/%.dict: build/extracted/%.spice $(HOLD_RUN)
+	@mkdir -p build/log
+	tclsh char/hold.tcl $* > build/log/$*.hold.log 2>&1 || { tail -n 20 build/log/$*.hold.log; exit 1; }
+	cat build/log/$*.hold.log
+
 # DATASHEETS
 datasheets: $(CELLS:%=build/views/doc/%.md) $(CELLS:%=build/views/doc/%.svg)
 
@@ -88,7 +98,7 @@ build/views/doc/%.svg: build/gds/%.gds build/views/lef/%.lef char/picture.py
 	klayout -zz -r char/picture.py -rd gds=$< -rd svg=$@
 
 build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl char/deck.tcl \
-  $$(filter build/char/keeper/$$*.dict,$(KEEPERS))
+  $$(filter build/char/keeper/$$*.dict,$(KEEPERS)) $$(filter build/char/hold/$$*.dict,$(HOLDS))
 	tclsh char/datasheet.tcl $(@D) $*
 
 # CROSS-CHECK

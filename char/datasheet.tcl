@@ -6,6 +6,7 @@ foreach part {char/cells char/deck char/liberty tech/template} {
 namespace eval datasheet {
     variable root $::root
     variable keepers [file join build char keeper]     ;# keeper results, from the root
+    variable holds [file join build char hold]         ;# hold bench results, from the root
 
     # What each cell is, and the sign-off bench of a cell without logic
     variable descriptions {
@@ -567,14 +568,55 @@ namespace eval datasheet {
                 "I_precharge / I_keeperN"} $rows] "" $margin
     }
 
-    # The hold bench's kick_mv by corner, the dip that an input edge couples
-    # into the held high node of output through the top series device, set
-    # against the room between VDD and that rail's VM.
-    proc kick {name output kicks} {
-        set data [margins $name]
-        if {$output ni [cells::outputs $name]} {
-            error "datasheet: $name has no output $output"
+    # HOLD
+    # The hold bench's figures by corner, from the characteriser's own runs
+    proc holds {name} {
+        variable holds
+        set relative [file join $holds $name.dict]
+        set data [string trim [slurp $relative]]
+        if {[catch {dict size $data}]} {
+            error "datasheet: $relative is not a dictionary"
         }
+        foreach corner [dict keys $::cells::corners] {
+            foreach key {droop_idle_mv droop_eval_mv droop_release_mv droop_mv kick_mv} {
+                if {![dict exists $data $corner $key]} {
+                    error "datasheet: $relative has no $key at $corner"
+                }
+                set value [dict get $data $corner $key]
+                if {![string is double -strict $value] || $value != $value || $value < 0} {
+                    error "datasheet: $relative gives $key at $corner as '$value'"
+                }
+            }
+        }
+        return $data
+    }
+
+    proc hold {name} {
+        set data [holds $name]
+        lassign [clock $name] clock evaluate
+        set high [expr {$evaluate ? "high" : "low"}]
+        set rows [lmap corner [dict keys $::cells::corners] {
+            set figures [dict get $data $corner]
+            list $corner {*}[lmap key {droop_idle_mv droop_eval_mv droop_release_mv droop_mv} {
+                format %.2f [dict get $figures $key]
+            }]
+        }]
+        set kicks [dict map {corner figures} $data {dict get $figures kick_mv}]
+        concat [list "## Hold" "" "The hold bench precharges the cell, raises $clock with the\
+            inputs null (idle), applies each input set that evaluates a rail (evaluation) and\
+            returns the inputs to null with $clock still $high (release), each phase 100 us. The\
+            droop is the worst excursion of a held node or output from its rail, read from 10 ns\
+            after the phase's last input edge to its end, over every input set. The\
+            specification allows 100 mV." "" \
+            {*}[grid {Corner "Idle (mV)" "Evaluation (mV)" "Release (mV)" "Worst (mV)"} $rows] ""] \
+            [kick $name $kicks]
+    }
+
+    # The hold bench's kick_mv by corner, the dip that an input edge couples
+    # into a held high node through the top series device, set against the
+    # least room between VDD and the VM of either rail.
+    proc kick {name kicks} {
+        set data [margins $name]
         set rows {}
         foreach corner [dict keys $::cells::corners] {
             if {![dict exists $kicks $corner]} {
@@ -584,16 +626,25 @@ namespace eval datasheet {
             if {![string is double -strict $kick] || $kick != $kick || $kick < 0} {
                 error "datasheet: kick_mv of $name at $corner is '$kick'"
             }
-            set room [expr {[cells::corner $corner vdd] * 1e3 - [dict get $data $corner $output vm_mv]}]
+            set room {}
+            foreach output [cells::outputs $name] {
+                set space [expr {[cells::corner $corner vdd] * 1e3 - [dict get $data $corner $output vm_mv]}]
+                if {$room eq "" || $space < $room} {
+                    set room $space
+                }
+            }
             lappend rows [list $corner [format %.1f $kick] [format %.1f $room] \
                 [format %.1f [expr {$room - $kick}]]]
         }
-        set node [dict get $data [lindex [dict keys $::cells::corners] 0] $output node]
-        list "An input edge that returns to null couples into the held high $node through the\
-            top device of the series stack. The hold bench measures this dip as kick_mv, and\
-            $node must stay above VM so that $output does not move. The margin is the room\
-            between VDD and VM less the kick." \
-            "" {*}[grid [list Corner "Kick on $node (mV)" "VDD \u2212 VM (mV)" "Margin (mV)"] $rows]
+        set nodes [lmap output [cells::outputs $name] {
+            dict get $data [lindex [dict keys $::cells::corners] 0] $output node
+        }]
+        list "An input edge couples into a held high node ([join $nodes " or "]) through the top device\
+            of a series stack that it turns on or off. The bench reads this dip in the first 10 ns\
+            after each edge as kick_mv, and leaves it out of the droop. The node must stay above\
+            VM, so the margin is the least room between VDD and the VM of either rail, less the\
+            kick." \
+            "" {*}[grid [list Corner "Kick (mV)" "VDD \u2212 VM (mV)" "Margin (mV)"] $rows]
     }
 
     proc closing {name logic} {
@@ -631,7 +682,7 @@ namespace eval datasheet {
             lappend sections [function $name $first] [pins $found] \
                 [timing [lindex $libraries 1] $found] [energy $name $found] [leakage $found]
             if {[cells::get $name precharge] ne ""} {
-                lappend sections [keeper $name]
+                lappend sections [keeper $name] [hold $name]
             }
         } else {
             set sentence "$name has no logic and no pins other than [words [dict get $size pins]]."

@@ -7,14 +7,20 @@ only with a concrete case that fails. Every finding was checked against the kit'
 ``signoff help`` before the plan was changed, and a fault found twice is listed once. When the
 first routed block was added to the plan, one more reviewer with no part in it read the
 requirements, the whole plan and ``signoff help``, and worked cases through the change. Rows 10 to
-12 come from that second reading, and row 13 was raised later by a user of the library.
+12 come from that second reading, and row 13 was raised later by a user of the library. Before the
+domino benches, the naive study and the adder's bit slice were built, a third reviewer read the
+plan and the project and ran short ngspice probes on the extracted DRAND2_DOM_X1. Rows 14 to 17
+come from that reading.
 
 We keep each finding here with the fix now in the plan and the test or run that covers it. The
 project has the cell template, the schematics and layouts of INV_X1, TAP, FILL1, TH12_X1,
-CEL2_SS_X1, CEL2_MAJ_X1 and DRAND2_DOM_X1, their characterisation with Liberty at both corners,
-Verilog models and datasheets, the routed block muller4, the sizing loop of CEL2_SS_X1 with its
-handshake and flip benches, and a CI run of ``signoff run`` on the birch configuration. Many covering tests belong to parts that are not built yet, and the table
-says so where that is the case. Every such part has a row under a plan key in the pending list.
+CEL2_SS_X1, CEL2_MAJ_X1, DRAND2_DOM_X1 and DRXOR2_DOM_X1, their characterisation with Liberty at
+both corners, Verilog models and datasheets, the routed block muller4 with its half adder, the
+sizing loop of CEL2_SS_X1 with its handshake and flip benches, the hold and cycle benches of both
+domino cells with their keeper-cut faults and the droop cross-check, and a CI run of
+``signoff run`` on the birch configuration. Many covering tests belong to parts that are not built
+yet, and the table says so where that is the case. Every such part has a row under a plan key in
+the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +56,12 @@ says so where that is the case. Every such part has a row under a plan key in th
      - Each rail gets a full keeper, and the precharge PMOS overpowers the keeper NMOS at ss. The
        hold bench adds a 100 us phase with the inputs null and EN high (the plan, Specification
        rows).
-     - The drand2_hold and drxor2_hold rows at both corners. DRAND2_DOM_X1 is drawn with a full
-       keeper on each rail, and its slow-corner EN fall arc (precharge against the keeper NMOS)
-       passes ``signoff``'s arcs and logic checks. The hold benches and DRXOR2_DOM_X1 are not
-       built yet.
+     - The drand2_hold and drxor2_hold rows, which ``signoff run`` passes at both corners with the
+       released phase in the bench. The worst droop of either cell is under 2 mV against the
+       100 mV limit. The drand2_keeper_cut and drxor2_keeper_cut faults remove the keeper NMOS's
+       hold of the evaluated node and must fail those rows. The datasheets give the precharge
+       PMOS against the keeper NMOS at the slow corner (3.36 times its current in DRAND2_DOM_X1,
+       2.62 in DRXOR2_DOM_X1, with the node at the inverter's threshold).
    * - 4
      - Domino models taken from the combinational Liberty function return S, CO and Z to null in
        Icarus once the operands go null with EN high, so DONE falls early. ngspice holds them, and
@@ -61,9 +69,9 @@ says so where that is the case. Every such part has a row under a plan key in th
      - High
      - The domino cells get sequential UDP models that evaluate once. The adder bench samples after
        each of the four phases (the plan, Flow of one cell and Block).
-     - adder4_match, and an Icarus test that lowers the inputs with EN high. The Icarus test runs
-       the committed DRAND2_DOM_X1 model in ``tests/verilog.test`` and fails a combinational model
-       of the same cell. adder4_match is not built yet.
+     - adder4_match, and an Icarus test that lowers the inputs with EN high. The Icarus tests run
+       the committed DRAND2_DOM_X1 and DRXOR2_DOM_X1 models in ``tests/verilog.test`` and fail a
+       combinational model of each cell at exactly its hold checks. adder4_match is not built yet.
    * - 5
      - A missed stretch target (cel2_energy_saving at 7 %) makes no failing item, so its row under a
        sign-off key is stale and fails the run. Rows naming cells not yet configured fail the same
@@ -82,9 +90,10 @@ says so where that is the case. Every such part has a row under a plan key in th
      - Medium
      - DT and DF carry plain Metal1 labels in the top cell, neither ports nor LEF pins. The patch
        cuts the keeper's output contact, so both hold phases fail (the plan, Circuits and Faults).
-     - The drand2_keeper_cut and drxor2_keeper_cut fault entries. DRAND2_DOM_X1 carries the DT and
-       DF labels, which the extracted netlist keeps as ``dt`` and ``df``. The fault entries are not
-       built yet, because the hold bench they must fail is not.
+     - The drand2_keeper_cut and drxor2_keeper_cut fault entries, which ``signoff run`` plants and
+       which must fail their hold rows rather than void them. Both cells carry the DT and DF
+       labels, and the hold decks stop with an error when ``dt`` or ``df`` is not there, which
+       ``tests/domino.test`` checks on a cell without them.
    * - 7
      - CEL2_SS_X1 and CEL2_MAJ_X1 hold for every d ≥ 0, and the naive race closes within about
        12 ps of d = 0. A bisection that starts at 0 therefore returns an artefact instead of
@@ -122,27 +131,28 @@ says so where that is the case. Every such part has a row under a plan key in th
      - Medium
      - TH12_X1 gives the validity V of Y_T and Y_F, and CJ = C(C1, V) becomes A_IN and the input
        of stage 2, so the operands are withdrawn only after Y is valid.
-     - ``muller4_tb`` in ``tests/block.test``, which samples Y_T and Y_F at each rise of A_IN for
-       sixteen tokens and passes on the committed netlist, and the routed check of muller4, which
-       passes DRC and LVS with TH12_X1 in the block. No analog run of the extracted block checks
-       the withdrawal race itself yet.
+     - ``muller4_tb`` in ``tests/block.test``, which samples Y and S at each rise of A_IN for
+       sixteen tokens after the discarded one and passes on the committed netlist, and the routed
+       check of muller4, which passes DRC and LVS with both TH12_X1 in the block. No analog run of
+       the extracted block checks the withdrawal race itself yet.
    * - 11
      - The landing that adds a later row cell puts it in ``[library].cells``, but muller4 has no
        instance of it, so ``routed`` fails ``uses/CELL`` on every landing until adder4 is routed.
      - High
      - Every issue that adds a row cell with devices also adds a wired instance of it to muller4
        until adder4 replaces it.
-     - The routed check on every landing. It passes ``uses/`` for all seven cells today, FILL1 and
-       TAP included.
+     - The routed check on every landing. It passes ``uses/`` for all eight row cells today,
+       DRXOR2_DOM_X1, FILL1 and TAP included.
    * - 12
      - The pipeline had no defined start. The C-element UDPs start at x, so C1 = C(0, x) stays x in
        Icarus and no token passes. In silicon, a power-up state of (1, 0, 0, 0) sends a token that
        nobody sent, and EN high from power-up can leave both rails high.
      - Medium
      - The block is started by draining it (R_IN low, A_OUT answering R_OUT until A_IN and R_OUT
-       stay low). The testbench deposits the drained state on the C-element outputs and says why.
-     - ``muller4_tb``, which checks the drained state before the first token. The drain sequence
-       itself is not simulated, because Icarus cannot resolve x through a C-element.
+       stay low) and then passing one token whose results are discarded (row 16).
+     - ``muller4_tb``, which deposits a power-up state, drains the block and checks that A_IN and
+       R_OUT stay low before the discarded token. The drain from an all-x start is not simulated,
+       because Icarus cannot resolve x through a C-element.
    * - 13
      - The environment-delay bench timed d from B rising, an input, instead of from Y. Any d
        shorter than the cell's own delay lets A fall before Y has risen, which a four-phase
@@ -152,3 +162,54 @@ says so where that is the case. Every such part has a row under a plan key in th
        d ≥ 0, and a negative d is used only to bracket the search for the naive form.
      - The environment-delay benches, which are not built yet. The rule is written in Benches not
        built yet (Environment delay), and each bench has a plan row in the pending list.
+   * - 14
+     - The hold row read an input edge, not leakage. With A = 1, B = 0 and EN high, the return of
+       A_T and B_F to null couples through the top device into the held high DT, which dips
+       about 110 mV at tt with 60 ps edges before the keeper restores it within a nanosecond, so
+       the good cell failed drand2_hold and both keeper-cut faults voided.
+     - High
+     - The droop is read from 10 ns after each phase's last edge. The dip is printed as its own
+       figure, ``kick_mv``, and the datasheet gives it against the output inverter's threshold.
+       Inputs use 60 ps edges, the hold phases a largest step of 10 ns, and every deck one
+       ngspice thread.
+     - The drand2_hold and drxor2_hold rows, which ``signoff run`` passes at both corners, and
+       ``tests/domino.test``, which keeps a fast 194 mV dip of a behavioural cell out of
+       ``droop_mv`` and reads it as the kick. The kick is 108 and 103 mV (DRAND2_DOM_X1, tt and
+       ss) and 120 and 114 mV (DRXOR2_DOM_X1), at least 392 mV short of the threshold in the
+       datasheets. One run of the DRAND2_DOM_X1 deck outside CI, at a largest step of 1 ns, gave
+       every figure within 0.3 mV of the 10 ns run.
+   * - 15
+     - The keeper cut could not be drawn as planned, and the droop cross-check could not agree.
+       The keeper PMOS shares DT's diffusion with the precharge PMOS, so removing that contact
+       also cuts the output inverter's gate. The pull-down carries no current at DT = 0, and the
+       extracted capacitors on DT sum to 1.41 fF against about 5 fF in an AC run.
+     - High
+     - The fault cuts the keeper NMOS's drain contact, so only the evaluated low node loses its
+       hold. The cross-check holds DT at 0.1 V in a copy with DT as a port, takes I_leak from a DC
+       point and C from an AC run, and compares I_leak/C with the unkept node's slope.
+     - The drand2_keeper_cut and drxor2_keeper_cut faults, and ``make droop-crosscheck`` in CI.
+       On the keeper-cut DRAND2_DOM_X1 the slope at 0.1 V is 7.88 mV/us against I_leak/C of
+       8.03 mV/us at tt (36.7 pA, 4.57 fF) and 50.0 against 51.0 mV/us at ss (236.9 pA,
+       4.65 fF), within the 20 % that the check allows. The wire capacitors are 1.42 fF of that,
+       31 %. ``signoff extract`` writes no netlist for a copy that fails LVS, so the cross-check
+       extracts the copy with Magic's own commands and first checks that the same commands on the
+       uncut cell give signoff's device count and DT capacitance.
+   * - 16
+     - Draining no longer cleared a power-up state once stage 1 joined two validities. With
+       C1 = 1, the XOR's DT evaluated and held (S_T = 1) and Y null, the join and CJ hold 0, so
+       the drain ends at once with EN high, and the next token (1, 1) gives S_T = S_F = 1.
+     - Medium
+     - The block starts with a drain and then one token whose results are discarded. That token
+       always completes and its null phase precharges every domino cell.
+     - ``muller4_tb``, which deposits that power-up state, sees the drain end with EN high and
+       S_T held, passes the discarded token (which gives S_T = S_F = 1 as predicted), checks
+       that every domino rail is null after it, and checks S and Y for the next sixteen tokens.
+   * - 17
+     - The environment-delay search failed cells that hold at its low end, which voids
+       cel2_ss_env and cel2_maj_env (both hold at d = 0 by design) and naive_slow_env.
+     - Medium
+     - The library rows search d ≥ 0 and report ``holds_all = 1`` when d = 0 holds. The naive
+       form's low end is minus its own B-to-y delay, where it must fail, and only a failing high
+       end is an error.
+     - The cel2_ss_env, cel2_maj_env and naive_env benches and a search test with each end.
+       None is built yet, and each has a plan row in the pending list.

@@ -213,36 +213,68 @@ test datasheet-1.7 {no results} -body {
 } -returnCodes error -result {datasheet: no tests/cases/keeper/absent/DRAND2_DOM_X1.dict}
 
 # KICK
-proc kick {kicks {output Y_T}} {
-    set datasheet::keepers [file join tests cases keeper good]
-    datasheet::kick DRAND2_DOM_X1 $output $kicks
+# good has the higher VM on Y_F at both corners and rooms on Y_T, so the
+# least room above VM comes from each rail in turn.
+proc kick {kicks {folder good}} {
+    set datasheet::keepers [file join tests cases keeper $folder]
+    datasheet::kick DRAND2_DOM_X1 $kicks
 }
 
-test kick-1.1 {kick against the room above VM} -body {
+test kick-1.1 {kick against the least room above VM, Y_F's} -body {
     lrange [kick {typ_1p20V_25C 110 slow_1p08V_125C 104}] 2 end
-} -result [list "| Corner | Kick on DT (mV) | VDD \u2212 VM (mV) | Margin (mV) |" \
+} -result [list "| Corner | Kick (mV) | VDD \u2212 VM (mV) | Margin (mV) |" \
     |---|---|---|---| \
-    {| typ_1p20V_25C | 110.0 | 564.1 | 454.1 |} \
-    {| slow_1p08V_125C | 104.0 | 506.1 | 402.1 |}]
+    {| typ_1p20V_25C | 110.0 | 559.8 | 449.8 |} \
+    {| slow_1p08V_125C | 104.0 | 500.0 | 396.0 |}]
 
-test kick-1.2 {a kick of zero is kept} -body {
+test kick-1.2 {the least room is Y_T's in the other order} -body {
+    lrange [kick {typ_1p20V_25C 110 slow_1p08V_125C 104} rooms] 4 end
+} -result {{| typ_1p20V_25C | 110.0 | 554.8 | 444.8 |} {| slow_1p08V_125C | 104.0 | 499.0 | 395.0 |}}
+
+test kick-1.3 {a kick of zero is kept} -body {
     lindex [kick {typ_1p20V_25C 0 slow_1p08V_125C 0}] end
-} -result {| slow_1p08V_125C | 0.0 | 506.1 | 506.1 |}
+} -result {| slow_1p08V_125C | 0.0 | 500.0 | 500.0 |}
 
-test kick-1.3 {a kick just under zero fails} -body {
+test kick-1.4 {a kick just under zero fails} -body {
     kick {typ_1p20V_25C 110 slow_1p08V_125C -0.1}
 } -returnCodes error -result {datasheet: kick_mv of DRAND2_DOM_X1 at slow_1p08V_125C is '-0.1'}
 
-test kick-1.4 {missing corner} -body {
+test kick-1.5 {missing corner} -body {
     kick {typ_1p20V_25C 110}
 } -returnCodes error -result {datasheet: no kick_mv of DRAND2_DOM_X1 at slow_1p08V_125C}
 
-test kick-1.5 {garbled kick} -body {
+test kick-1.6 {garbled kick} -body {
     kick {typ_1p20V_25C 11O slow_1p08V_125C 104}
 } -returnCodes error -result {datasheet: kick_mv of DRAND2_DOM_X1 at typ_1p20V_25C is '11O'}
 
-test kick-1.6 {an output the cell does not have} -body {
-    kick {typ_1p20V_25C 110 slow_1p08V_125C 104} Y_X
-} -returnCodes error -result {datasheet: DRAND2_DOM_X1 has no output Y_X}
+# HOLD
+proc hold {folder} {
+    set datasheet::keepers [file join tests cases keeper good]
+    set datasheet::holds [file join tests cases keeper $folder]
+    datasheet::hold DRAND2_DOM_X1
+}
+
+test hold-1.1 {droop of each phase by corner, then the kick} -body {
+    set lines [hold hold_good]
+    list [lrange $lines 4 7] [lrange $lines end-1 end]
+} -result {{{| Corner | Idle (mV) | Evaluation (mV) | Release (mV) | Worst (mV) |} |---|---|---|---|---|\
+    {| typ_1p20V_25C | 0.05 | 0.80 | 0.16 | 0.80 |} {| slow_1p08V_125C | 0.10 | 0.91 | 1.50 | 1.50 |}}\
+    {{| typ_1p20V_25C | 108.3 | 559.8 | 451.5 |} {| slow_1p08V_125C | 103.4 | 500.0 | 396.6 |}}}
+
+test hold-1.2 {missing corner} -body {
+    hold hold_no_corner
+} -returnCodes error -match glob -result {datasheet: *hold_no_corner/DRAND2_DOM_X1.dict has no droop_idle_mv at slow_1p08V_125C}
+
+test hold-1.3 {garbled droop} -body {
+    hold hold_garbled
+} -returnCodes error -match glob -result {datasheet: * gives droop_eval_mv at typ_1p20V_25C as '0.8.03'}
+
+test hold-1.4 {a droop just under zero fails} -body {
+    hold hold_negative
+} -returnCodes error -match glob -result {datasheet: * gives droop_release_mv at typ_1p20V_25C as '-0.01'}
+
+test hold-1.5 {no results} -body {
+    hold absent
+} -returnCodes error -result {datasheet: no tests/cases/keeper/absent/DRAND2_DOM_X1.dict}
 
 cleanupTests

@@ -181,9 +181,9 @@ proc model {} {
 # Runs the hold testbench on a model and returns the number of checks and the
 # names of those that failed. A missing tool or any message on stderr is an
 # error, so the test fails rather than skips.
-proc simulate {path} {
-    set bench [file join $::here cases verilog drand2_hold_tb.v]
-    set binary [file join $::scratch drand2_hold.vvp]
+proc simulate {path {name drand2_hold}} {
+    set bench [file join $::here cases verilog ${name}_tb.v]
+    set binary [file join $::scratch $name.vvp]
     file delete $binary
     exec iverilog -gspecify -o $binary $path $bench
     set checks 0
@@ -378,6 +378,26 @@ test verilog-8.2 {combinational model fails exactly the hold checks} -body {
     close $channel
     simulate $path
 } -result {25 {true.hold false_a.hold false_b.hold false_ab.hold early.hold}}
+
+test verilog-8.3 {committed DRXOR2_DOM_X1 holds its outputs in Icarus} -body {
+    simulate [file join $here .. views verilog DRXOR2_DOM_X1.v] drxor2_hold
+} -result {29 {}}
+
+test verilog-8.4 {combinational XOR model fails exactly the hold checks} -body {
+    set path [file join $scratch DRXOR2_DOM_X1_comb.v]
+    set channel [open $path w]
+    puts $channel [join {
+        "`timescale 1ns / 1ps"
+        "module DRXOR2_DOM_X1 (A_T, A_F, B_T, B_F, EN, Y_T, Y_F);"
+        "  input A_T, A_F, B_T, B_F, EN;"
+        "  output Y_T, Y_F;"
+        "  assign Y_T = EN & (A_T & B_F | A_F & B_T);"
+        "  assign Y_F = EN & (A_T & B_T | A_F & B_F);"
+        "endmodule"
+    } \n]
+    close $channel
+    simulate $path drxor2_hold
+} -result {29 {true_tf.hold true_ft.hold false_tt.hold false_ff.hold early.hold}}
 
 cleanupTests
 file delete -force $scratch

@@ -12,7 +12,8 @@ netlist and draw the cell in Magic with the PDK's tech file on our own 12-track 
 | `make` | netlists every schematic, draws every cell, extracts it with `signoff extract`, characterises it, writes LEF, Liberty, Verilog and datasheets, places and routes the block muller4 and runs the sizing loop, all under `build/` |
 | `make block` | places and routes muller4 with OpenROAD and merges its GDS (`build/block/muller4/`) |
 | `make sizing` | runs the sizing loop of CEL2_SS_X1 (`build/sizing/`) and fails when it ends on another schematic than the committed one |
-| `make check` | runs our own tests, `make`, the INV_X1 energy cross-check, the block, the sizing loop, `signoff run signoff/birch.toml` and then the loop's energy against signoff's (`make energy-crosscheck`), timing each stage into `build/stages.txt` |
+| `make droop-crosscheck` | draws the keeper-cut copy of DRAND2_DOM_X1 from its fault patch and compares the unkept DT's slope with I_leak/C (`build/crosscheck/droop.txt`) |
+| `make check` | runs our own tests, `make`, the INV_X1 energy cross-check, the block, the sizing loop, `signoff run signoff/birch.toml`, and then the loop's energy against signoff's (`make energy-crosscheck`) and the droop cross-check, timing each stage into `build/stages.txt` |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones in `views/` and `doc/datasheets` |
 | `bash .ci/run` | what CI runs: installs the Debian packages, runs `make check`, prints `signoff/pending` and the stage times |
 
@@ -54,11 +55,12 @@ Makefile sets `PDK=ihp-sg13g2`. xschem needs `$HOME/.xschem`, which the Makefile
 | CEL2_SS_X1 | C-element, semi-static, weak-inverter keeper | 6 | 14.52 |
 | CEL2_MAJ_X1 | C-element as a majority gate with feedback | 8 | 19.35 |
 | DRAND2_DOM_X1 | dual-rail domino AND2, footed, full keeper on each rail | 21 | 50.80 |
+| DRXOR2_DOM_X1 | dual-rail domino XOR2 from the minterms, a foot on each branch, full keeper on each rail | 28 | 67.74 |
 
 The areas are the `area_um2` figures of `signoff run signoff/birch.toml` on the cells as now
 drawn. Every cell is tapless except TAP, which a row needs at both ends and at most every 80
-sites. DRAND2_DOM_X1 ties the substrate itself through the ptap1 guard ring round its N devices,
-but its NWell still needs a TAP in the row.
+sites. The domino cells tie the substrate themselves through the ptap1 guard ring round their
+pull-down, but their NWell still needs a TAP in the row.
 
 ## Sizing
 
@@ -123,6 +125,12 @@ stage 308 s, the whole CI run 9 min 12 s).
   while EN is low and otherwise set by its function or held, so it evaluates once like the
   circuit. `tests/verilog.test` runs the committed model in Icarus, lowers the inputs to null with
   EN high and checks that both outputs hold.
+- DRXOR2_DOM_X1 has the same configuration, with Y_T = EN&(A_T&B_F|A_F&B_T) and
+  Y_F = EN&(A_T&B_T|A_F&B_F). Each output has a rising arc from every data input with the other
+  operand's rail of that minterm as its `when`, and an evaluate and a precharge arc from EN for
+  each minterm. Its Verilog model is written the same way, and `tests/verilog.test` runs the same
+  kind of hold test on it, which a combinational model of the XOR fails at exactly the five hold
+  checks.
 - A falling domino edge follows an evaluation in the set phase of its run, so the measured edge
   starts 25 ns per pF of load later, time enough for the output to settle.
 - Transients take steps of at most 5 ps. Against 1 ps steps on one DRAND2_DOM_X1 table this moved
@@ -213,6 +221,9 @@ that must fail.
 | keeper_widened | CEL2_SS_X1 with both keepers 0.90 um wide, so the stack cannot flip them | logic |
 | keeper_margin | CEL2_SS_X1 with both keepers 0.36 um wide, so it still works with full-swing inputs but flips only from levels within about 80 mV of a rail | the cel2_flip_margin row |
 | drand2_swap | DRAND2_DOM_X1 with A_T and B_F exchanged in the schematic and the layout's pins | logic |
+| drxor2_swap | DRXOR2_DOM_X1 with A_T and B_F exchanged in the schematic and the layout's pins; the true rail keeps its function, the false rail never evaluates | logic |
+| drand2_keeper_cut | DRAND2_DOM_X1 with the keeper NMOS's drain cut from DT in the layout only | the drand2_hold row |
+| drxor2_keeper_cut | DRXOR2_DOM_X1 with the keeper NMOS's drain cut from DT in the layout only | the drxor2_hold row |
 
 ## Layout
 
@@ -257,6 +268,21 @@ DRAND2_DOM_X1 needed more of the procedures:
   own foot (MNF_F1 and MNF_F2) on a diffusion shared with DF.
 - DT and DF carry plain Metal1 labels, which are neither ports nor LEF pins, so that benches can
   probe them in the extracted netlist.
+
+DRXOR2_DOM_X1 uses the same procedures with no new ones:
+
+- Both pull-downs share one guard ring. Each rail's two branches sit on either side of its
+  dynamic node, with VSS and a foot at each end (`VSS EN A_T B_F DT B_T A_F EN VSS` for the true
+  rail), so every input drives one gate in each rail and DT and DF leave the ring in the middle of
+  their rails.
+- Every input gate left of DT or right of DF is trapped under the Metal1 that takes the node to its
+  inverter on track 9. Those inputs cross under on poly bars at four levels between the ring and
+  the P row (EN at 2.45 um, A_T at 2.87, B_F at 3.29 and B_T at 3.71), and A_F joins its gates on
+  track 7 between the rails. The gates inside the ring are on a 0.48 um pitch, so every input
+  stem and pin lies on a Metal2 access column.
+- The precharge PMOS sits beside the keeper, sharing DT's diffusion, with its gate in the column of
+  the ring's side. It is 0.50 um wide (0.64 in DRAND2_DOM_X1) so that its source contact stays
+  clear of the track 9 wire that passes under it.
 
 The design review of the plan, with the test or run that covers each finding, is kept in `doc/`
 under the title Design review, beside Benches not built yet, which holds the measurement rules of
