@@ -172,7 +172,8 @@ the pending list.
        figure, ``kick_mv``, and the datasheet gives it against the output inverter's threshold.
        Inputs use 60 ps edges, the hold phases a largest step of 10 ns, and every deck one
        ngspice thread.
-     - The drand2_hold and drxor2_hold rows, which ``signoff run`` passes at both corners, and
+     - The drand2_hold and drxor2_hold rows, which ``signoff run`` passed at both corners in the
+       CI run of commit 57bcccc, and
        ``tests/domino.test``, which keeps a fast 194 mV dip of a behavioural cell out of
        ``droop_mv`` and reads it as the kick. The kick is 108 and 103 mV (DRAND2_DOM_X1, tt and
        ss) and 120 and 114 mV (DRXOR2_DOM_X1), at least 392 mV short of the threshold in the
@@ -188,6 +189,8 @@ the pending list.
        hold. The cross-check holds DT at 0.1 V in a copy with DT as a port, takes I_leak from a DC
        point and C from an AC run, and compares I_leak/C with the unkept node's slope.
      - The drand2_keeper_cut and drxor2_keeper_cut faults, and ``make droop-crosscheck`` in CI.
+       In the CI run of commit 57bcccc the faults failed their hold rows at both corners (519.8
+       and 1104.9 mV for DRAND2_DOM_X1, 368.3 and 1116.3 mV for DRXOR2_DOM_X1, at tt and ss).
        On the keeper-cut DRAND2_DOM_X1 the slope at 0.1 V is 7.88 mV/us against I_leak/C of
        8.03 mV/us at tt (36.7 pA, 4.57 fF) and 50.0 against 51.0 mV/us at ss (236.9 pA,
        4.65 fF), within the 20 % that the check allows. The wire capacitors are 1.42 fF of that,

@@ -84,6 +84,53 @@ to 35.38 fJ per handshake into 5 fF), so the stretch row is missed and listed in
 `signoff/pending`. `signoff` measured the same 35.38 fJ on the committed cell and a flip margin of
 290.8 mV at the slow corner.
 
+## Domino benches
+
+`signoff` runs two benches on each domino cell at both corners, on the extracted netlist with 5 fF
+on each output and 60 ps input edges. Every deck runs ngspice on one thread.
+
+| Bench | Row (specification) | Bound |
+|---|---|---|
+| `drand2_hold`, `drxor2_hold` | drand2_hold, drxor2_hold | `droop_mv` at most 100 mV |
+| `drand2_cycle`, `drxor2_cycle` | drand2_cycle, drxor2_cycle | `errors` at most 0 |
+
+- The hold bench precharges the cell and raises EN with the inputs null for 100 us (idle). For
+  each input set that evaluates a rail (six for DRAND2_DOM_X1, the four full sets for
+  DRXOR2_DOM_X1) it then applies the set for 100 us (evaluation) and returns the inputs to null
+  with EN still high for 100 us (release), and precharges again. `droop_mv` is the worst
+  excursion from its rail of a held high node, an evaluated low node, a null output or a valid
+  output, read from 10 ns after each phase's last edge to its end. The first 10 ns after every
+  edge give `kick_mv` instead, the dip that an edge couples into a held high node through the top
+  series device. The hold phases run with a largest step of 10 ns.
+- The cycle bench applies all nine legal input sets after a precharge and counts in `errors` every
+  output that is wrong or later than 1 ns after the input edge, an output that must stay null and
+  passes VDD/2, an output that does not hold after the inputs return to null with EN high, and
+  one that is not back under 10 % of VDD 1 ns after EN falls. At the slow corner both cells still
+  pass with a bound of 0.35 ns.
+- `char/hold.tcl` runs the same hold decks on the same netlists for the datasheets, and
+  `char/keeper.tcl` gives each rail's switching threshold and keeper ratios from DC operating
+  points on a copy of the netlist with DT and DF as ports (`char/expose.tcl`).
+- `make droop-crosscheck` draws DRAND2_DOM_X1 with the drand2_keeper_cut patch applied to a copy of
+  its script, extracts it with Magic's own commands (`signoff extract` writes no netlist for a
+  layout that fails LVS) and compares the slope of the unkept DT at 0.1 V with I_leak/C, where a
+  DC point with DT held at 0.1 V gives I_leak and an AC run the node's whole capacitance. It fails
+  when they differ by more than 20 %.
+
+In the CI run of commit 57bcccc on two cores, both cells met every row at both corners, and
+each keeper-cut fault failed its hold row in the release phase, where the evaluated DT rises with
+no keeper NMOS. The worst droop of a good cell lies in the evaluation phase at every corner.
+
+| Cell | Corner | `droop_mv` | `kick_mv` | `errors` | `droop_mv` with the keeper cut |
+|---|---|---|---|---|---|
+| DRAND2_DOM_X1 | typ_1p20V_25C | 0.80 | 108.3 | 0 | 519.8 |
+| DRAND2_DOM_X1 | slow_1p08V_125C | 0.91 | 103.4 | 0 | 1104.9 |
+| DRXOR2_DOM_X1 | typ_1p20V_25C | 1.41 | 119.9 | 0 | 368.3 |
+| DRXOR2_DOM_X1 | slow_1p08V_125C | 1.81 | 113.9 | 0 | 1116.3 |
+
+The droop cross-check of the same run read a slope of 7.88 mV/us against I_leak/C of 8.03 mV/us
+at tt (36.7 pA into 4.57 fF) and 50.0 against 51.0 mV/us at ss (236.9 pA into 4.65 fF). The
+extracted wire capacitors are 1.42 fF of that node, and the rest is the devices on it.
+
 ## Views
 
 | View | Committed in | Written by |
@@ -101,8 +148,9 @@ The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, th
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
 with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
-66 processes, which ran in 288 s on two cores in the CI run of commit 902dc15 (characterisation
-stage 308 s, the whole CI run 9 min 12 s).
+102 processes, which ran in 636 s on two cores in the CI run of commit 57bcccc. The
+characterisation stage, with the keeper and hold runs of the datasheets, took 712 s of that
+run's 18 minutes.
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to
