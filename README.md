@@ -230,7 +230,7 @@ followpins on the rails with Metal4 stripes. It then places the cells, fills eve
 and routes on Metal2 to Metal4. The flow fails when the router's report is missing, cannot be read
 or lists a violation. `merge.py` fails when a placed cell has no GDS in `build/gds`.
 
-`make block` on the half-adder netlist gave these figures:
+In the CI run of commit 57bcccc on two cores, `make block` gave these figures:
 
 | Figure | Value |
 |---|---|
@@ -240,9 +240,9 @@ or lists a violation. `merge.py` fails when a placed cell has no GDS in `build/g
 | TAP, FILL1 | 10, 175 |
 | Wire length | 205 um on Metal2, 108 um on Metal3, none on Metal1 and Metal4 |
 | Router violations | 0 |
-| Flow time | 6.0 s of routing, under 0.1 s for the other steps; 9 s for `make block` |
+| Flow time | 5.0 s of routing, under 0.1 s for the other steps; 7 s for the block stage |
 
-`signoff run --only routed` passes the routed check on the merged GDS: the block uses all eight row
+The routed check of the same run passes on the merged GDS: the block uses all eight row
 cells as now drawn, the kit's KLayout DRC finds no violation, and LVS matches its 123 devices.
 
 `tests/cases/muller4_tb.v` runs the netlist in Icarus with the committed Verilog models. The
