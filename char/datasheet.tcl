@@ -477,16 +477,22 @@ namespace eval datasheet {
         list "## Leakage" "" {*}[grid [list State {*}[columns Leakage pW]] $rows]
     }
 
+    # A results file of our own runs, as a dictionary
+    proc results {relative} {
+        set data [string trim [slurp $relative]]
+        if {[catch {dict size $data}]} {
+            error "datasheet: $relative is not a dictionary"
+        }
+        return $data
+    }
+
     # KEEPER
     # The keeper results of a domino cell, by corner and output, checked for
     # every figure that the page prints.
     proc margins {name} {
         variable keepers
         set relative [file join $keepers $name.dict]
-        set data [string trim [slurp $relative]]
-        if {[catch {dict size $data}]} {
-            error "datasheet: $relative is not a dictionary"
-        }
+        set data [results $relative]
         foreach corner [dict keys $::cells::corners] {
             foreach output [cells::outputs $name] {
                 foreach key {node vm_mv weakest eval_ratio precharge_ratio} {
@@ -573,10 +579,7 @@ namespace eval datasheet {
     proc holds {name} {
         variable holds
         set relative [file join $holds $name.dict]
-        set data [string trim [slurp $relative]]
-        if {[catch {dict size $data}]} {
-            error "datasheet: $relative is not a dictionary"
-        }
+        set data [results $relative]
         foreach corner [dict keys $::cells::corners] {
             foreach key {droop_idle_mv droop_eval_mv droop_release_mv droop_mv kick_mv} {
                 if {![dict exists $data $corner $key]} {

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {char/cells.tcl char/spice.tcl char/pool.tcl char/expose.tcl sizing/bench.tcl} {
+foreach part {char/cells.tcl char/spice.tcl char/pool.tcl char/expose.tcl layout/copy.tcl sizing/bench.tcl} {
     source [file join $root $part]
 }
 
@@ -111,15 +111,6 @@ proc droop::write {path text} {
     return $path
 }
 
-# Magic falls back to a technology of its own without the kit's file.
-proc droop::magicrc {} {
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    if {![file readable $rc]} {
-        error "droop: no $rc"
-    }
-    return $rc
-}
-
 # STEP 1: the cell's script, copied and patched, never the real one
 proc droop::copy {here} {
     variable root
@@ -148,23 +139,7 @@ proc droop::draw {here script} {
     file mkdir [file join $here schematic]
     write [file join $here schematic $name.spice] $text
 
-    set draw [file join $here draw.tcl]
-    write $draw [join [list \
-        "namespace eval cell {variable build [list $here]; variable rename [list [list $cell $name]]}" \
-        "source [list $script]" "quit -noprompt" ""] \n]
-    set log [file join $here magic.log]
-    set rc [magicrc]
-    set previous [pwd]
-    cd $root
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $draw < /dev/null > $log 2>@1}]
-    cd $previous
-    set text [bench::slurp $log]
-    if {$failed || [regexp -line {^Error} $text]} {
-        error "droop: Magic failed on $name, see $log"
-    }
-    if {![regexp "cell: $name Magic DRC pre-check: (\\d+)" $text -> count]} {
-        error "droop: Magic gave no DRC count for $name, see $log"
-    }
+    set count [copy::draw $root $here $script $cell $name]
     if {$count != 0} {
         error "droop: $name has $count errors in Magic's DRC pre-check, see $log"
     }
@@ -186,13 +161,9 @@ proc droop::extract {here gds cell schematic} {
         "ext2spice hierarchy off" "ext2spice subcircuit top on" "ext2spice cthresh 0" \
         "extract no resistance" "extract do aliases" "extract all" \
         "ext2spice -o raw.spice" "quit -noprompt" ""] \n]]
-    set rc [magicrc]
-    set previous [pwd]
-    cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > magic.log 2>@1}]
-    cd $previous
+    copy::magic $folder $script [file join $folder magic.log]
     set raw [file join $folder raw.spice]
-    if {$failed || ![file readable $raw]} {
+    if {![file readable $raw]} {
         error "droop: Magic did not extract $cell, see [file join $folder magic.log]"
     }
     tidy $raw $schematic $cell [file join $here $cell.spice]

@@ -35,13 +35,7 @@ namespace eval hold {
             pool::spiceinit $run
             lappend runs $run
         }
-        set failed [pool::run $runs [exec nproc]]
-        foreach {run message} $failed {
-            puts stderr "hold: ngspice failed on $cell in $run: $message"
-        }
-        if {[llength $failed] > 0} {
-            error "hold: [expr {[llength $failed] / 2}] ngspice runs of $cell failed"
-        }
+        pool::all $runs "hold: $cell"
         set result {}
         foreach corner [dict keys $::cells::corners] {
             dict set result $corner [bench::figures [file join $folder $corner ngspice.log] $keys]

@@ -312,13 +312,7 @@ namespace eval keeper {
             pool::spiceinit $run
             lappend runs $run
         }
-        set failed [pool::run $runs [exec nproc]]
-        foreach {run message} $failed {
-            puts stderr "keeper: ngspice failed on $cell in $run: $message"
-        }
-        if {[llength $failed] > 0} {
-            error "keeper: [expr {[llength $failed] / 2}] ngspice runs of $cell failed"
-        }
+        pool::all $runs "keeper: $cell"
         set result {}
         foreach corner [dict keys $::cells::corners] {
             dict set result $corner [read [file join $folder $corner ngspice.log] $cell]

@@ -34,6 +34,18 @@ proc pool::run {folders workers} {
     return $failed
 }
 
+# Runs every folder on every core and fails when any run fails, naming each
+# run and its message on stderr.
+proc pool::all {folders what} {
+    set failed [run $folders [exec nproc]]
+    foreach {folder message} $failed {
+        puts stderr "$what: ngspice failed in $folder: $message"
+    }
+    if {[llength $failed] > 0} {
+        error "$what: [expr {[llength $failed] / 2}] ngspice runs failed"
+    }
+}
+
 # Starts the next run that can start. A folder that cannot is a failed run,
 # and the one after it takes its place.
 proc pool::next {} {

@@ -1,6 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {char/cells.tcl char/spice.tcl char/pool.tcl char/liberty.tcl
-        sizing/bench.tcl sizing/schematic.tcl sizing/search.tcl sizing/record.tcl} {
+        layout/copy.tcl sizing/bench.tcl sizing/schematic.tcl sizing/search.tcl sizing/record.tcl} {
     source [file join $root $part]
 }
 
@@ -130,26 +130,7 @@ proc sizing::netlist {here name point} {
 proc sizing::draw {here name} {
     variable root
     variable cell
-    set script [file join $here draw.tcl]
-    set channel [open $script w]
-    puts $channel "namespace eval cell {variable build [list $here]; variable rename [list [list $cell $name]]}"
-    puts $channel "source [list [file join cells $cell $cell.tcl]]"
-    puts $channel "quit -noprompt"
-    close $channel
-
-    set log [file join $here magic.log]
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    set previous [pwd]
-    cd $root
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1}]
-    cd $previous
-    set text [bench::slurp $log]
-    if {$failed || [regexp -line {^Error} $text]} {
-        error "sizing: Magic failed on $name, see $log"
-    }
-    if {![regexp "cell: $name Magic DRC pre-check: (\\d+)" $text -> drc]} {
-        error "sizing: Magic gave no DRC count for $name, see $log"
-    }
+    set drc [copy::draw $root $here [file join cells $cell $cell.tcl] $cell $name]
     lassign [liberty::size [file join $here views lef $name.lef]] width height
     dict create area [expr {$width * $height}] drc $drc
 }

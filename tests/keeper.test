@@ -91,7 +91,7 @@ test keeper-1.10 {a keeper NMOS current just under zero fails} -body {
 
 test keeper-1.11 {a netlist that does not parse fails} -body {
     measure unparsed {IEVT 80u*}
-} -returnCodes error -match glob -result {keeper: * ngspice runs of DRAND2_DOM_X1 failed}
+} -returnCodes error -match glob -result {keeper: DRAND2_DOM_X1: 2 ngspice runs failed}
 
 test keeper-1.12 {every deck runs on one thread} -body {
     set deck [bench::slurp [file join $scratch known typ_1p20V_25C deck.sp]]

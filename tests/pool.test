@@ -48,4 +48,12 @@ test pool-1.5 {no workers} -body {
     pool::run {} 0
 } -returnCodes error -result {pool: workers must be a whole number above zero, not '0'}
 
+test pool-2.1 {all runs good} -body {
+    pool::all [list [file join $scratch good]] test
+} -result {}
+
+test pool-2.2 {one failed run of two fails the whole} -body {
+    pool::all [list [file join $scratch good] [file join $scratch bad]] test
+} -returnCodes error -result {test: 1 ngspice runs failed}
+
 cleanupTests

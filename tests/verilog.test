@@ -181,11 +181,11 @@ proc model {} {
 # Runs the hold testbench on a model and returns the number of checks and the
 # names of those that failed. A missing tool or any message on stderr is an
 # error, so the test fails rather than skips.
-proc simulate {path {name drand2_hold}} {
-    set bench [file join $::here cases verilog ${name}_tb.v]
-    set binary [file join $::scratch $name.vvp]
+proc simulate {path {defines {}}} {
+    set bench [file join $::here cases verilog domino_hold_tb.v]
+    set binary [file join $::scratch domino_hold.vvp]
     file delete $binary
-    exec iverilog -gspecify -o $binary $path $bench
+    exec iverilog -gspecify {*}[lmap define $defines {string cat -D $define}] -o $binary $path $bench
     set checks 0
     set failed {}
     foreach line [split [exec vvp -n $binary] \n] {
@@ -380,7 +380,7 @@ test verilog-8.2 {combinational model fails exactly the hold checks} -body {
 } -result {25 {true.hold false_a.hold false_b.hold false_ab.hold early.hold}}
 
 test verilog-8.3 {committed DRXOR2_DOM_X1 holds its outputs in Icarus} -body {
-    simulate [file join $here .. views verilog DRXOR2_DOM_X1.v] drxor2_hold
+    simulate [file join $here .. views verilog DRXOR2_DOM_X1.v] DRXOR2
 } -result {29 {}}
 
 test verilog-8.4 {combinational XOR model fails exactly the hold checks} -body {
@@ -396,7 +396,7 @@ test verilog-8.4 {combinational XOR model fails exactly the hold checks} -body {
         "endmodule"
     } \n]
     close $channel
-    simulate $path drxor2_hold
+    simulate $path DRXOR2
 } -result {29 {true_tf.hold true_ft.hold false_tt.hold false_ff.hold early.hold}}
 
 cleanupTests

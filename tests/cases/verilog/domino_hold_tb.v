@@ -1,13 +1,19 @@
-// Testbench that checks the DRXOR2_DOM_X1 outputs keep their value after the inputs return to null.
+// Testbench that checks a domino cell's outputs keep their value after the inputs return to null.
 `timescale 1ns / 1ps
 
-module drxor2_hold_tb;
+module domino_hold_tb;
   reg A_T, A_F, B_T, B_F, EN;
   wire Y_T, Y_F;
   integer failures;
 
+  // DRXOR2 selects the XOR, and the AND is the default.
+`ifdef DRXOR2
   DRXOR2_DOM_X1 dut (.A_T(A_T), .A_F(A_F), .B_T(B_T), .B_F(B_F), .EN(EN),
     .Y_T(Y_T), .Y_F(Y_F));
+`else
+  DRAND2_DOM_X1 dut (.A_T(A_T), .A_F(A_F), .B_T(B_T), .B_F(B_F), .EN(EN),
+    .Y_T(Y_T), .Y_F(Y_F));
+`endif
 
   // Each step waits 2 ns, several times the slowest specify delay, before it
   // samples the outputs.
@@ -57,6 +63,7 @@ module drxor2_hold_tb;
     drive(1'b0, 1'b0, 1'b0, 1'b0);
     check("start.precharge", 1'b0, 1'b0);
 
+`ifdef DRXOR2
     // TRUE RAIL
     cycle("true_tf", 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0);
     cycle("true_ft", 1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0);
@@ -66,9 +73,23 @@ module drxor2_hold_tb;
     cycle("false_tt", 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1);
     cycle("false_ff", 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1);
     cycle("false_b", 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0);
+`else
+    // TRUE RAIL
+    cycle("true", 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0);
+    cycle("true_a", 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+
+    // FALSE RAIL
+    cycle("false_a", 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1);
+    cycle("false_b", 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1);
+    cycle("false_ab", 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1);
+`endif
 
     // INPUTS BEFORE EN
+`ifdef DRXOR2
     drive(1'b1, 1'b0, 1'b0, 1'b1);
+`else
+    drive(1'b1, 1'b0, 1'b1, 1'b0);
+`endif
     check("early.set", 1'b0, 1'b0);
     EN = 1'b1;
     check("early.evaluate", 1'b1, 1'b0);

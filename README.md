@@ -281,6 +281,8 @@ that must fail.
 - `layout/netlist.tcl` reads W, L and ng from the xschem netlist, `layout/rows.tcl` places the
   N and P rows column by column, and `layout/draw.tcl` paints them in Magic with gate contacts,
   Metal1 wires, pins on access points, rails, NWell and the pSD mask hint.
+  `layout/copy.tcl` runs a cell's script in Magic under another name into another folder, for the
+  sizing loop's evaluations and the droop cross-check's keeper-cut copy.
 - `cells/CELL/CELL.tcl` lists the rows, gate contacts, wires and pins of one cell. A wire can
   start in the middle of a diffusion strap (`n4`, `p4` for column 4), so it stays connected when
   the sizing loop narrows the device beside it.
