@@ -17,19 +17,27 @@ SITE_LEF := build/views/lef/birch12t.lef
 LIBS := $(CORNERS:%=build/views/lib/birch_%.lib)
 TYPICAL_LIB := build/views/lib/birch_typ_1p20V_25C.lib
 
-.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck block sizing energy-crosscheck views test signoff check clean
+.PHONY: all schematics layouts lef extracted liberty verilog datasheets crosscheck block naive sizing energy-crosscheck views test signoff check clean
 
 all: schematics layouts lef liberty verilog datasheets block sizing
 
 # SCHEMATICS
-schematics: $(CELLS:%=build/schematic/%.spice)
+# The naive C-element's schematic is kept with its block.
+schematics: $(CELLS:%=build/schematic/%.spice) build/schematic/NAIVE_CEL.spice
+
+define XSCHEM_NETLIST
+@mkdir -p $(@D) build/log $(HOME)/.xschem
+xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+  --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
+  -o $(@D) -N $*.spice $< > build/log/$*.xschem.log 2>&1
+grep -q '^\.subckt $* ' $@
+endef
 
 build/schematic/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
-	@mkdir -p $(@D) build/log $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
-	  -o $(@D) -N $*.spice $< > build/log/$*.xschem.log 2>&1
-	grep -q '^\.subckt $* ' $@
+	$(XSCHEM_NETLIST)
+
+build/schematic/NAIVE_CEL.spice: build/schematic/%.spice: block/naive_cel/%.sch block/naive_cel/%.sym
+	$(XSCHEM_NETLIST)
 
 # LAYOUTS
 layouts: $(CELLS:%=build/gds/%.gds)
@@ -109,24 +117,51 @@ build/crosscheck.txt: $(TYPICAL_LIB) build/extracted/INV_X1.spice char/crosschec
 	mv $@.part $@
 
 # BLOCK
+# muller4 is placed from our cells and naive_cel from the kit's, which the
+# flow reads with the block's settings.tcl.
 BLOCKS := muller4
 TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+KIT_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 KIT_MAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
 CELL_LEFS := $(CELLS:%=build/views/lef/%.lef)
+FLOW_SOURCES := block/flow.tcl block/violations.tcl tech/template.tcl
+
+define FLOW
+@mkdir -p $(@D)
+DESIGN=$(1) openroad -exit -no_init -no_splash -threads 1 block/flow.tcl > $(@D)/flow.log 2>&1 \
+  || { tail -n 20 $(@D)/flow.log; exit 1; }
+grep -E '^flow:|^Total wire length on' $(@D)/flow.log | awk '!seen[$$0]++'
+endef
 
 .PRECIOUS: build/block/%.odb build/block/%.def
 
-block: $(foreach name,$(BLOCKS),build/block/$(name)/$(name).gds)
+block: $(foreach name,$(BLOCKS),build/block/$(name)/$(name).gds) build/block/naive_cel/NAIVE_CEL.gds
 
-build/block/%.odb build/block/%.def: block/$$*.v block/flow.tcl block/violations.tcl $(CELL_LEFS) $(SITE_LEF) tech/template.tcl
-	@mkdir -p $(@D)
-	DESIGN=$(*F) openroad -exit -no_init -no_splash -threads 1 block/flow.tcl > $(@D)/flow.log 2>&1 \
-	  || { tail -n 20 $(@D)/flow.log; exit 1; }
-	grep -E '^flow:|^Total wire length on' $(@D)/flow.log | awk '!seen[$$0]++'
+build/block/%.odb build/block/%.def: block/$$*.v $(FLOW_SOURCES) $(CELL_LEFS) $(SITE_LEF)
+	$(call FLOW,$(*F))
 
 build/block/%.gds: build/block/%.def block/merge.py $(CELLS:%=build/gds/%.gds)
 	klayout -zz -r block/merge.py -rd def=$< -rd lef="$(TECH_LEF) $(SITE_LEF) $(CELL_LEFS)" \
 	  -rd map=$(KIT_MAP) -rd cells=build/gds -rd out=$@
+
+build/block/naive_cel/NAIVE_CEL.odb build/block/naive_cel/NAIVE_CEL.def &: block/naive_cel/naive_cel.v \
+  block/naive_cel/settings.tcl $(FLOW_SOURCES) $(TECH_LEF) $(KIT_LEF)
+	$(call FLOW,naive_cel)
+
+build/block/naive_cel/NAIVE_CEL.gds: build/block/naive_cel/NAIVE_CEL.def block/merge.py $(KIT_GDS)
+	klayout -zz -r block/merge.py -rd def=$< -rd lef="$(TECH_LEF) $(KIT_LEF)" \
+	  -rd map=$(KIT_MAP) -rd library=$(KIT_GDS) -rd out=$@
+
+# The naive C-element is extracted from its routed GDS under its own
+# configuration, for the delay2 cross-check and the study.
+naive: build/extracted/NAIVE_CEL.spice
+
+build/extracted/NAIVE_CEL.spice: build/block/naive_cel/NAIVE_CEL.gds build/schematic/NAIVE_CEL.spice signoff/naive_cel.toml
+	@mkdir -p build/log
+	signoff extract signoff/naive_cel.toml NAIVE_CEL > build/log/NAIVE_CEL.extract.log 2>&1 \
+	  || { cat build/log/NAIVE_CEL.extract.log; exit 1; }
+	test -s $@
 
 # SIZING
 # The loop starts from the hand-sized schematic and must end on the committed
@@ -157,6 +192,25 @@ droop-crosscheck: build/schematic/DRAND2_DOM_X1.spice build/gds/DRAND2_DOM_X1.gd
 	@mkdir -p build/crosscheck
 	set -o pipefail; tclsh char/droop.tcl 2>&1 | tee build/crosscheck/droop.txt
 
+# delay2 of NAIVE_CEL from signoff's naive_cel run against the kit's Liberty
+# delays through the same gates, at the three corners of naive_cel.toml
+.PHONY: delay2-crosscheck
+delay2-crosscheck:
+	@mkdir -p build/crosscheck
+	set -o pipefail; tclsh char/delay2.tcl build/signoff/naive_cel/spec/values.csv \
+	  build/extracted/NAIVE_CEL.spice 2>&1 | tee build/crosscheck/delay2.txt
+
+# STUDY
+# Reruns the environment bench over a grid of d on the netlists of the last
+# signoff runs and writes the page, its plot and the sweep into build/study.
+# After a run that moves the figures, copy naive_cel.md and naive_cel.svg into
+# doc/studies.
+STUDY_RUN ?= the run of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+.PHONY: study
+study:
+	tclsh study/naive_cel.tcl build/study "$(STUDY_RUN)"
+
 # Copies the rebuilt views over the committed ones.
 views: all
 	cp build/views/lef/*.lef views/lef/
@@ -169,10 +223,15 @@ views: all
 test:
 	tclsh tests/run.tcl
 
-signoff: all
+# Each configuration is run whole, and both must end in PASS or OPEN.
+CONFIGS := birch naive_cel
+
+signoff: all naive
 	@mkdir -p build/log
-	signoff run signoff/birch.toml | tee build/signoff-birch.txt; \
-	  tail -n 1 build/signoff-birch.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+	status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+	  tail -n 1 build/signoff-$$config.txt | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; exit $$status
 
 # Each stage is timed into build/stages.txt, which CI prints.
 STAGE = start=$$(date +%s); $(2); status=$$?; \
@@ -183,10 +242,11 @@ check:
 	@$(call STAGE,tests,$(MAKE) --no-print-directory test)
 	@$(call STAGE,cells,$(MAKE) --no-print-directory schematics layouts lef)
 	@$(call STAGE,characterisation,$(MAKE) --no-print-directory liberty verilog datasheets crosscheck)
-	@$(call STAGE,block,$(MAKE) --no-print-directory block)
+	@$(call STAGE,block,$(MAKE) --no-print-directory block naive)
 	@$(call STAGE,sizing,$(MAKE) --no-print-directory sizing)
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
-	@$(call STAGE,crosscheck,$(MAKE) --no-print-directory energy-crosscheck droop-crosscheck)
+	@$(call STAGE,crosscheck,$(MAKE) --no-print-directory energy-crosscheck droop-crosscheck delay2-crosscheck)
+	@$(call STAGE,study,$(MAKE) --no-print-directory study)
 
 clean:
 	rm -rf build

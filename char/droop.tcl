@@ -434,7 +434,7 @@ proc droop::main {} {
     foreach corner [dict keys $::cells::corners] {
         lappend runs {*}[decks $folder $netlist $exposed $name $corner]
     }
-    set failures [pool::run $runs [exec nproc]]
+    set failures [pool::run $runs [pool::cores]]
     if {[llength $failures] > 0} {
         error "droop: ngspice failed: $failures"
     }

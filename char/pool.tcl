@@ -34,10 +34,16 @@ proc pool::run {folders workers} {
     return $failed
 }
 
+# GNU nproc honours OMP_NUM_THREADS, which pool::run sets to 1 for ngspice,
+# so the count is taken without it.
+proc pool::cores {} {
+    exec env -u OMP_NUM_THREADS nproc
+}
+
 # Runs every folder on every core and fails when any run fails, naming each
 # run and its message on stderr.
 proc pool::all {folders what} {
-    set failed [run $folders [exec nproc]]
+    set failed [run $folders [cores]]
     foreach {folder message} $failed {
         puts stderr "$what: ngspice failed in $folder: $message"
     }

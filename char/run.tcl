@@ -185,7 +185,7 @@ namespace eval char {
         if {![info exists ::env(PDK_ROOT)]} {
             set ::env(PDK_ROOT) /opt/pdk
         }
-        set workers [exec nproc]
+        set workers [pool::cores]
 
         set start [clock seconds]
         set jobs [jobs $cells]

@@ -17,8 +17,10 @@ project has the cell template, the schematics and layouts of INV_X1, TAP, FILL1,
 CEL2_SS_X1, CEL2_MAJ_X1, DRAND2_DOM_X1 and DRXOR2_DOM_X1, their characterisation with Liberty at
 both corners, Verilog models and datasheets, the routed block muller4 with its half adder, the
 sizing loop of CEL2_SS_X1 with its handshake and flip benches, the hold and cycle benches of both
-domino cells with their keeper-cut faults and the droop cross-check, and a CI run of
-``signoff run`` on the birch configuration. Many covering tests belong to parts that are not built
+domino cells with their keeper-cut faults and the droop cross-check, the environment-delay benches
+of both library C-elements, the naive C-element of kit cells with its configuration, delay study
+and delay2 cross-check, and a CI run of ``signoff run`` on the birch and naive_cel
+configurations. Many covering tests belong to parts that are not built
 yet, and the table says so where that is the case. Every such part has a row under a plan key in
 the pending list.
 
@@ -38,15 +40,18 @@ the pending list.
      - High
      - Both configurations add ``fast_1p32V_m40C`` (ff, 1.32 V, -40 C) and include their own locked
        limits file (the plan, Sign-off).
-     - ``signoff validate`` of both locked limits files, which passes today. The ``signoff run`` of
-       the two configurations is not built yet.
+     - ``signoff validate`` of both locked limits files, which passes. ``signoff run`` of the
+       naive_cel configuration runs whole in CI at its three corners and ended in SIGNOFF PASS in
+       the CI run of commit CIRUN. The adder4 configuration is not built yet.
    * - 2
      - With stretch rows alone, the spec check of naive_cel finds no binding row measured and fails
        CI, although the study gates nothing.
      - High
      - The binding row naive_slow_env requires the naive form to work with d = 1 ns. naive_delay2
        and naive_delay1_min stay stretch rows.
-     - ``signoff run`` of the naive_cel configuration. Not built yet.
+     - ``signoff run`` of the naive_cel configuration in CI, where naive_slow_env passed at all
+       three corners in the CI run of commit CIRUN (no wrong state with d = 1 ns) and the two
+       stretch rows are printed with their figures.
    * - 3
      - With DT evaluated low, operands back at null and EN high, nothing held DT, because the half
        keeper holds only a high node. At ss the off precharge PMOS leaks about 200 pA into 4 fF, so
@@ -102,8 +107,13 @@ the pending list.
      - The range of d extends below zero, both ends are checked before bisecting, and a cell that
        holds over the whole range reports that as its own result. Row 13 changes where d is
        measured from.
-     - The cel2_ss_env, cel2_maj_env and naive_env benches, and a bisection test with both ends
-       holding. None is built yet.
+     - The cel2_ss_env, cel2_maj_env and naive_env benches. In the CI run of commit CIRUN both
+       library cells held at d = 0 at both corners (``holds_all = 1``), and the naive form's
+       search failed at its low end, held at 1 ns and bisected to delay1_min of 9.6, 25.7 and
+       1.9 ps (tt, ss, ff). ``tests/env.test`` checks the search with a threshold just inside and
+       just past each end, a library cell that holds at d = 0 and one that fails below 50 ps, and
+       a search that runs out of steps, and ``tests/study.test`` checks that the study's sweep
+       brackets delay1_min.
    * - 8
      - The datasheet step read the sign-off table, which only the later sign-off run writes and
        each run clears. The step fails, or ``[[rebuilt]]`` differs.
@@ -160,8 +170,10 @@ the pending list.
      - High
      - d is measured from the 50 % crossing of Y to the fall of A. The library rows are judged over
        d ≥ 0, and a negative d is used only to bracket the search for the naive form.
-     - The environment-delay benches, which are not built yet. The rule is written in Benches not
-       built yet (Environment delay), and each bench has a plan row in the pending list.
+     - The environment-delay benches, which time d from Y's 50 % crossing (README, Environment
+       delay). The library rows are judged over the grid from 0 to 1 ns and passed at both corners
+       in the CI run of commit CIRUN. ``tests/env.test`` places A's fall from Y's time in a
+       reference run and checks it on a behavioural form with a known delay.
    * - 14
      - The hold row read an input edge, not leakage. With A = 1, B = 0 and EN high, the return of
        A_T and B_F to null couples through the top device into the held high DT, which dips
@@ -214,5 +226,8 @@ the pending list.
      - The library rows search d ≥ 0 and report ``holds_all = 1`` when d = 0 holds. The naive
        form's low end is minus its own B-to-y delay, where it must fail, and only a failing high
        end is an error.
-     - The cel2_ss_env, cel2_maj_env and naive_env benches and a search test with each end.
-       None is built yet, and each has a plan row in the pending list.
+     - The cel2_ss_env, cel2_maj_env and naive_env benches, run by ``signoff`` in the CI run of
+       commit CIRUN, where both library rows passed with ``holds_all = 1`` and naive_slow_env
+       passed at all three corners. ``tests/env.test`` checks each end: a naive low end that holds
+       and a high end that fails are errors, and a library cell that holds at d = 0 reports
+       ``holds_all = 1`` with no bisection.

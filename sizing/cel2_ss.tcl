@@ -175,7 +175,7 @@ proc sizing::simulate {here name netlist} {
             lappend runs $run
         }
     }
-    set failures [pool::run $runs [exec nproc]]
+    set failures [pool::run $runs [pool::cores]]
     if {[llength $failures] > 0} {
         error "sizing: ngspice failed on $name: $failures"
     }

@@ -66,18 +66,25 @@ test block-1.7 {a router log line is not a report} -body {
 } -returnCodes error -match glob -result {violations: * line 1 is not a violation: *}
 
 # MERGE
-# Runs block/merge.py on the one-inverter DEF with the committed LEFs and the
-# GDS folder cells, and returns the exit code and the last line of its own.
-proc merge {cells {def ""}} {
+# Runs block/merge.py on the one-inverter DEF with the committed LEFs, filling
+# the cells from a GDS folder (key cells) or a library GDS (key library), and
+# returns the exit code and the last line of its own. A further KEY=VALUE goes
+# in extra.
+proc merge {key source {def ""} {extra ""}} {
     if {$def eq ""} {
         set def [file join $::here cases block one_inverter.def]
     }
     set lefs [list $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
         [file join $::root views lef INV_X1.lef] [file join $::root views lef TAP.lef]]
+    set options [list -rd $key=$source]
+    if {$extra ne ""} {
+        lappend options -rd $extra
+    }
+    file delete [file join $::scratch merged.gds]
     set status [catch {exec klayout -zz -r [file join $::root block merge.py] \
         -rd def=$def -rd lef=$lefs \
         -rd map=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map \
-        -rd cells=$cells -rd out=[file join $::scratch merged.gds] 2>@1} output]
+        {*}$options -rd out=[file join $::scratch merged.gds] 2>@1} output]
     list $status [lindex [lsearch -all -inline [split $output \n] merge:*] end]
 }
 
@@ -87,22 +94,73 @@ proc cell_gds {folder name} {
         -rd name=$name -rd out=[file join $folder $name.gds]
 }
 
+proc library_gds {name full {empty ""}} {
+    set path [file join $::scratch $name.gds]
+    exec klayout -zz -r [file join $::here cases block library_gds.py] \
+        -rd full=$full -rd empty=$empty -rd out=$path
+    return $path
+}
+
+# Top cells and all cells of the merged GDS, each list sorted
+proc merged_cells {} {
+    set tops {}
+    set cells {}
+    foreach line [split [exec klayout -zz -r [file join $::here cases block cell_names.py] \
+            -rd gds=[file join $::scratch merged.gds]] \n] {
+        if {[regexp {^top (\S+)$} $line - name]} {
+            lappend tops $name
+        } elseif {[regexp {^cell (\S+)$} $line - name]} {
+            lappend cells $name
+        }
+    }
+    list [lsort $tops] [lsort $cells]
+}
+
 test block-3.1 {merge fills every cell from its GDS} -body {
     set folder [file join $scratch both]
     cell_gds $folder INV_X1
     cell_gds $folder TAP
-    lindex [merge $folder] 1
+    lindex [merge cells $folder] 1
 } -match glob -result {merge: *merged.gds with 2 cells: INV_X1 TAP}
 
 test block-3.2 {merge fails on a cell with no GDS} -body {
     set folder [file join $scratch inverter_only]
     cell_gds $folder INV_X1
-    merge $folder
+    merge cells $folder
 } -match glob -result {1 {merge: no GDS in * for TAP}}
 
 test block-3.3 {merge fails on a missing DEF} -body {
-    merge [file join $scratch both] [file join $scratch absent.def]
+    merge cells [file join $scratch both] [file join $scratch absent.def]
 } -match glob -result {1 {merge: no file *absent.def}}
+
+test block-3.4 {merge fills the placed cells from a library GDS} -body {
+    lindex [merge library [library_gds spares {SPARE_A INV_X1 TAP SPARE_B}]] 1
+} -match glob -result {merge: *merged.gds with 2 cells: INV_X1 TAP}
+
+test block-3.5 {merge keeps no library cell that the block does not place} -body {
+    merge library [library_gds spares {SPARE_A INV_X1 TAP SPARE_B}]
+    merged_cells
+} -result {one_inverter {INV_X1 TAP one_inverter}}
+
+test block-3.6 {merge fails on a cell missing from the library} -body {
+    merge library [library_gds no_tap {INV_X1 SPARE_A}]
+} -match glob -result {1 {merge: no cell in *no_tap.gds for TAP}}
+
+test block-3.7 {merge fails on a library cell that stays empty} -body {
+    merge library [library_gds empty_tap INV_X1 TAP]
+} -result {1 {merge: TAP still empty after reading their GDS}}
+
+test block-3.8 {merge fails on a missing library} -body {
+    merge library [file join $scratch absent.gds]
+} -match glob -result {1 {merge: no file *absent.gds}}
+
+test block-3.9 {merge fails on a library that is no GDS} -body {
+    merge library [file join $here cases block garbled_library.gds]
+} -match glob -result {1 {merge: cannot read *garbled_library.gds: *}}
+
+test block-3.10 {merge takes a GDS folder or a library, not both} -body {
+    merge cells [file join $scratch both] "" library=[library_gds spares {INV_X1 TAP}]
+} -match glob -result {1 {merge: usage: *}}
 
 # MULLER4 IN ICARUS
 # Runs a copy of the netlist with one patch from tests/faults applied.

@@ -166,7 +166,7 @@ set channel [open $path w]
 puts $channel $text
 close $channel
 
-set failures [pool::run $runs [exec nproc]]
+set failures [pool::run $runs [pool::cores]]
 
 proc figures {tag keys} {
     bench::figures [file join $::scratch $tag run ngspice.log] $keys

@@ -27,7 +27,7 @@ set rc [file join $scratch rc]
 file mkdir $rc
 set exposed [expose::ports [input rc_cell.spice] DRAND2_DOM_X1 {DT} [file join $rc rc_dt.spice]]
 set runs [droop::decks $rc [input rc_cell.spice] $exposed DRAND2_DOM_X1 typ_1p20V_25C]
-set failures [pool::run $runs [exec nproc]]
+set failures [pool::run $runs [pool::cores]]
 
 test hand-1.1 {both runs of the RC cell} -body {
     set failures

@@ -56,4 +56,9 @@ test pool-2.2 {one failed run of two fails the whole} -body {
     pool::all [list [file join $scratch good] [file join $scratch bad]] test
 } -returnCodes error -result {test: 1 ngspice runs failed}
 
+test pool-3.1 {the core count is the machine's after a run has set one thread} -body {
+    pool::run {} 1
+    expr {$::env(OMP_NUM_THREADS) == 1 && [pool::cores] == [exec env -u OMP_NUM_THREADS nproc]}
+} -result 1
+
 cleanupTests

@@ -52,7 +52,7 @@ bench::write [file join $folder run] [file join $root benches cel2_handshake.sp]
 pool::spiceinit [file join $folder run]
 lappend runs [file join $folder run]
 
-set failures [pool::run $runs [exec nproc]]
+set failures [pool::run $runs [pool::cores]]
 
 proc figures {tag keys} {
     bench::figures [file join $::scratch $tag run ngspice.log] $keys

@@ -10,18 +10,22 @@ netlist and draw the cell in Magic with the PDK's tech file on our own 12-track 
 | Command | What it does |
 |---|---|
 | `make` | netlists every schematic, draws every cell, extracts it with `signoff extract`, characterises it, writes LEF, Liberty, Verilog and datasheets, places and routes the block muller4 and runs the sizing loop, all under `build/` |
-| `make block` | places and routes muller4 with OpenROAD and merges its GDS (`build/block/muller4/`) |
+| `make block` | places and routes muller4 and NAIVE_CEL with OpenROAD and merges their GDS (`build/block/muller4/`, `build/block/naive_cel/`) |
+| `make naive` | extracts the routed NAIVE_CEL with `signoff extract signoff/naive_cel.toml NAIVE_CEL` |
 | `make sizing` | runs the sizing loop of CEL2_SS_X1 (`build/sizing/`) and fails when it ends on another schematic than the committed one |
 | `make droop-crosscheck` | draws the keeper-cut copy of DRAND2_DOM_X1 from its fault patch and compares the unkept DT's slope with I_leak/C (`build/crosscheck/droop.txt`) |
-| `make check` | runs our own tests, `make`, the INV_X1 energy cross-check, the block, the sizing loop, `signoff run signoff/birch.toml`, and then the loop's energy against signoff's (`make energy-crosscheck`) and the droop cross-check, timing each stage into `build/stages.txt` |
+| `make delay2-crosscheck` | compares delay2 of the last naive_cel sign-off run with the kit's Liberty delays (`build/crosscheck/delay2.txt`) |
+| `make study` | reruns the environment bench over a grid of d on the netlists of the last sign-off runs and writes the study page, its plot and the sweep (`build/study/`) |
+| `make check` | runs our own tests, `make`, the INV_X1 energy cross-check, both blocks, the sizing loop, `signoff run` on `signoff/birch.toml` and `signoff/naive_cel.toml`, then the loop's energy against signoff's (`make energy-crosscheck`), the droop and delay2 cross-checks and the study, timing each stage into `build/stages.txt` |
 | `make views` | copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones in `views/` and `doc/datasheets` |
-| `bash .ci/run` | what CI runs: installs the Debian packages, runs `make check`, prints `signoff/pending` and the stage times |
+| `bash .ci/run` | what CI runs: installs the Debian packages, runs `make check`, prints `signoff/pending`, the stage times and the verdict of each configuration |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (1.6c was used). We
-configure it in `signoff/birch.toml`, which includes the locked limits of the specification in
-`signoff/birch.limits.toml`. The last line that `signoff run` prints is the verdict, and only
+configure it in `signoff/birch.toml` for the library and `signoff/naive_cel.toml` for the naive
+C-element of kit cells. Each includes the locked limits of the specification in its own
+`signoff/NAME.limits.toml`, and CI runs both whole. The last line that `signoff run` prints is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, with its reason. That list also names every part of the plan that is not built
 yet, and no release is cut while it holds a row.
@@ -40,6 +44,7 @@ yet, and no release is cut while it holds a row.
 | Tcl | 8.6.16 with tcltest 2.5 | |
 | IHP SG13G2 PDK | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | |
 | signoff | 1.6c | |
+| matplotlib | 3.10.1, Debian's `python3-matplotlib` for `/usr/bin/python3` | the study's plot |
 
 The PDK's `.spiceinit` and `xschemrc` read `$PDK`, which is `sky130A` on this machine, so the
 Makefile sets `PDK=ihp-sg13g2`. xschem needs `$HOME/.xschem`, which the Makefile creates.
@@ -130,6 +135,74 @@ no keeper NMOS. The worst droop of a good cell lies in the evaluation phase at e
 The droop cross-check of the same run read a slope of 7.88 mV/us against I_leak/C of 8.03 mV/us
 at tt (36.7 pA into 4.57 fF) and 50.0 against 51.0 mV/us at ss (236.9 pA into 4.65 fF). The
 extracted wire capacitors are 1.42 fF of that node, and the rest is the devices on it.
+
+## Environment delay
+
+A C-element's output must hold once it has risen while one input falls. The bench
+`benches/env.tcl` starts with A and B low, raises A at 0.5 ns and B at 2.0 ns (60 ps ramps, 5 fF
+on Y, one ngspice thread a run), and lowers A an environment delay d after Y has risen. d runs
+from Y's 50 % rise to A's 50 % fall, as a four-phase environment lowers A only after it has seen
+Y rise. A d shorter than the cell's own delay would therefore be no four-phase environment, and a
+negative d is only used to bracket the naive form's search. B falls 1.5 ns after A, and the run
+ends 1.5 ns later.
+
+- A reference run with A held high gives Y's 50 % time and the B-to-Y delay (`b_to_y_ps`).
+- Each run judges three states (Y under 10 % of VDD before B rises, over 90 % 1.5 ns after A
+  falls, under 10 % after B falls), and Y's largest drop below its own peak from its 50 % time to
+  B's fall (`dip_mv`). Y holds at d when the second state is right and the drop is no more than
+  10 % of VDD. The drop is read from Y's 50 % time because the output stage pulls Y some 70 mV
+  under ground while B rises, which is no loss of the held state.
+- `signoff` runs it as a command with the extracted netlist and the corner's header, once per
+  corner. The waves are written by `wrdata` and read in Tcl, and a missing or garbled value, a
+  missing crossing or an ngspice error fails the run.
+
+| Bench | Configuration | Search | Figures | Row (specification) |
+|---|---|---|---|---|
+| `cel2_ss_env`, `cel2_maj_env` | birch, both corners | d at 0, 10, 30, 100, 300 and 1000 ps | `errors` (wrong states of every run), `holds_all`, and `delay1_min_ps` only when a point fails | cel2_ss_env, cel2_maj_env: `errors` at most 0 |
+| `naive_env` | naive_cel, three corners | fails at d = -`b_to_y_ps`, holds at 1 ns, then 12 bisection steps to within 1 ps | `delay1_min_ps`, `errors_slow` (wrong states at d = 1 ns), `delay2_ps`, `y_slew_ps` | naive_slow_env: `errors_slow` at most 0, and the stretch rows naive_delay1_min and naive_delay2 |
+
+A library cell that holds at every point reports `holds_all = 1` as its result. A high end that
+fails, or a naive low end that holds, stops the bench with an error. delay2 is measured in the
+d = 1 ns run from Y's 50 % rise to the 50 % fall of nby, the output of the feedback NAND on B and
+Y, and `y_slew_ps` is Y's 20 % to 80 % rise there.
+
+In the CI run of commit CIRUN, both library cells held at every d at both corners:
+
+| Cell | Corner | `b_to_y_ps` | `errors` | `holds_all` | Largest `dip_mv` |
+|---|---|---|---|---|---|
+| CEL2_SS_X1 | typ_1p20V_25C | 104.07 | 0 | 1 | 2.13 |
+| CEL2_SS_X1 | slow_1p08V_125C | 159.89 | 0 | 1 | 2.93 |
+| CEL2_MAJ_X1 | typ_1p20V_25C | 94.52 | 0 | 1 | 9.47 |
+| CEL2_MAJ_X1 | slow_1p08V_125C | 145.72 | 0 | 1 | 12.71 |
+
+## Delay study of the naive C-element
+
+NAIVE_CEL is the gate-level C-element y = a·b + a·y + b·y of three `sg13g2_nand2_1` and one
+`sg13g2_nand3_1`, placed and routed from the kit's cells (see Block) and extracted by
+`signoff extract signoff/naive_cel.toml NAIVE_CEL`. LVS matches its 18 devices against
+`block/naive_cel/NAIVE_CEL.sch`, and `signoff run signoff/naive_cel.toml` signs it off at three
+corners with the naive_env bench. `doc/studies/naive_cel.md` compares it with CEL2_MAJ_X1 and
+CEL2_SS_X1 and plots Y's drop against d. That page and its plot are written by
+`study/naive_cel.tcl` and `study/plot.py`, which rerun the bench every 5 ps of d on the netlists
+and headers of the sign-off runs and fail when the sweep does not bracket delay1_min.
+
+In the CI run of commit CIRUN:
+
+| Corner | delay1_min (ps) | delay2 (ps) | Liberty delay2 (ps) | `errors_slow` | `dip_mv` at d = 1 ns |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 9.6 | 68.0 | 71.8 | 0 | 74.0 |
+| slow_1p08V_125C | 25.7 | 112.6 | 117.5 | 0 | 66.7 |
+| fast_1p32V_m40C | 1.9 | 43.1 | 45.7 | 0 | 75.2 |
+
+- delay1_min is well under delay2, because A's fall must itself pass through x1 and x2 before it
+  meets the fed-back nby at the NAND3. The race is between delay2 and d plus that NAND delay.
+- Even at d = 1 ns, the drop of y when A falls reaches up to 62 % of the 10 % bound, as the NAND3's
+  series stack shares its charge with y. The library cells drop 13 mV at most.
+- `make delay2-crosscheck` (`char/delay2.tcl`) sums the kit's Liberty `cell_fall` of
+  `sg13g2_nand2_1` from B at the measured slew of y and the load on nby (the `fall_capacitance`
+  of pin C of `sg13g2_nand3_1` plus the extracted capacitors on nby, 2.10 fF) and fails when
+  it differs from delay2 by more than 9 % at any corner. The swapped edge (`cell_rise`) is
+  12.6 % away at typ and a factor of 2 is 50 % away, so both fail.
 
 ## Views
 
@@ -229,6 +302,16 @@ template's grid, puts a TAP at both ends of every row and at most every 80 sites
 followpins on the rails with Metal4 stripes. It then places the cells, fills every gap with FILL1
 and routes on Metal2 to Metal4. The flow fails when the router's report is missing, cannot be read
 or lists a violation. `merge.py` fails when a placed cell has no GDS in `build/gds`.
+
+The same flow places the naive C-element of the delay study from the kit's cells
+(`block/naive_cel/`). Its `settings.tcl` names the top module NAIVE_CEL and the kit's library, so
+the flow reads `sg13g2_stdcell.lef`, places rows of the kit's CoreSite, and makes each layer's
+tracks from its own pitch and offset in the kit's technology LEF. The kit's cells tie their own
+wells, so no tap is placed, and the gaps are filled with `sg13g2_fill_1` and `sg13g2_fill_2`. The
+core is 10.56 um wide, too narrow for a VSS stripe at the template's pitch, so the block sets its
+stripes 9.60 um apart. `merge.py` fills the cells from the kit's one library GDS and keeps only the
+cells that the block uses. The port labels that KLayout writes from the DEF (A, B, Y on Metal2 and
+VDD, VSS on Metal4, as text) are those that `signoff` matches.
 
 In the CI run of commit 57bcccc on two cores, `make block` gave these figures:
 
@@ -335,5 +418,4 @@ DRXOR2_DOM_X1 uses the same procedures with no new ones:
   clear of the track 9 wire that passes under it.
 
 The design review of the plan, with the test or run that covers each finding, is kept in `doc/`
-under the title Design review, beside Benches not built yet, which holds the measurement rules of
-planned benches.
+under the title Design review. The delay study of the naive C-element is in `doc/studies/`.
