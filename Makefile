@@ -205,7 +205,7 @@ delay2-crosscheck:
 # signoff runs and writes the page, its plot and the sweep into build/study.
 # After a run that moves the figures, copy naive_cel.md and naive_cel.svg into
 # doc/studies.
-STUDY_RUN ?= the run of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+STUDY_RUN ?= make check at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
 .PHONY: study
 study:

@@ -211,8 +211,10 @@ proc env::crossing {times values level edge from what} {
         [expr {$from * 1e9}]]
 }
 
-# Largest drop of values below their own running maximum from one time to another.
-proc env::drop {times values from to} {
+# Largest drop of values below their own running maximum, or below ceiling
+# once they have passed it, from one time to another. An overshoot above the
+# supply that settles back is no loss of the held level.
+proc env::drop {times values from to ceiling} {
     set top {}
     set dip 0.0
     foreach t $times v $values {
@@ -223,7 +225,7 @@ proc env::drop {times values from to} {
             break
         }
         if {$top eq "" || $v > $top} {
-            set top $v
+            set top [expr {min($v, $ceiling)}]
         }
         if {$top - $v > $dip} {
             set dip [expr {$top - $v}]
@@ -268,7 +270,7 @@ proc env::measure {path plan} {
         [expr {[at $times $y [dict get $plan held]] > $high * $vdd}] \
         [expr {[at $times $y $end] < $low * $vdd}]]
     set wrong [llength [lsearch -all -exact $states 0]]
-    set drop [drop $times $y [dict get $plan t_y] [dict get $plan held]]
+    set drop [drop $times $y [dict get $plan t_y] [dict get $plan held] $vdd]
     set holds [expr {[lindex $states 1] && $drop <= $dip * $vdd}]
     dict create d_ps [dict get $plan d_ps] holds $holds wrong $wrong \
         dip_mv [expr {$drop * 1e3}] states $states vdd $vdd
@@ -384,7 +386,8 @@ proc env::naive {probe low high steps resolution} {
         error "env: Y does not hold at the high end, d = $high ps"
     }
     set records [concat [list $first $last] [bisect $probe $low $high $steps $resolution]]
-    dict create records $records slow $last holds_all 0 delay1_min_ps [least $records]
+    set least [least $records]
+    dict create records $records slow $last holds_all [expr {$least <= 0}] delay1_min_ps $least
 }
 
 # A library cell runs the whole grid. When some point fails, the least d that
@@ -476,7 +479,7 @@ proc env::main {form cell} {
     puts "errors_slow = [dict get $record wrong]"
     puts [format "delay2_ps = %.2f" [dict get $edges delay2_ps]]
     puts [format "y_slew_ps = %.2f" [dict get $edges y_slew_ps]]
-    puts "holds_all = 0"
+    puts "holds_all = [dict get $result holds_all]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -112,8 +112,8 @@ the pending list.
        search failed at its low end, held at 1 ns and bisected to delay1_min of 9.6, 25.7 and
        1.9 ps (tt, ss, ff). ``tests/env.test`` checks the search with a threshold just inside and
        just past each end, a library cell that holds at d = 0 and one that fails below 50 ps, and
-       a search that runs out of steps, and ``tests/study.test`` checks that the study's sweep
-       brackets delay1_min.
+       a search that runs out of steps. The study reruns the bench every 5 ps of d and reports
+       whether that sweep brackets delay1_min, which ``tests/study.test`` checks on both sides.
    * - 8
      - The datasheet step read the sign-off table, which only the later sign-off run writes and
        each run clears. The step fails, or ``[[rebuilt]]`` differs.

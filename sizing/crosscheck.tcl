@@ -9,21 +9,6 @@ namespace eval energy {
     variable row cel2_handshake_energy
     variable tolerance 0.02
 
-    # One value of one specification row, from the spec/values.csv that a
-    # signoff run writes.
-    proc signoff {path row corner} {
-        set found {}
-        foreach entry [record::read $path] {
-            if {[dict get $entry row] eq $row && [dict get $entry where] eq $corner} {
-                lappend found [record::number $entry value]
-            }
-        }
-        if {[llength $found] != 1} {
-            error "energy: $path has [llength $found] values of $row at $corner"
-        }
-        lindex $found 0
-    }
-
     proc loop {path corner} {
         record::number [record::marked [record::read $path] final] energy_fj.$corner
     }
@@ -33,7 +18,7 @@ namespace eval energy {
         variable row
         variable tolerance
         set ours [loop $record $corner]
-        set theirs [signoff $values $row $corner]
+        set theirs [record::value $values $row $corner]
         lassign [crosscheck::judge $ours $theirs $tolerance] ok difference
         puts [format "energy: loop %.3f fJ, signoff %.3f fJ, %.2f %% apart (at most %.0f %%)" \
             $ours $theirs [expr {100.0 * $difference}] [expr {100.0 * $tolerance}]]

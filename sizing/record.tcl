@@ -60,6 +60,21 @@ proc record::number {row key} {
     return $value
 }
 
+# The value of one specification row at one corner, from the spec/values.csv
+# that a signoff run writes. The row must be there exactly once.
+proc record::value {path row corner} {
+    set found {}
+    foreach entry [record::read $path] {
+        if {[dict get $entry row] eq $row && [dict get $entry where] eq $corner} {
+            lappend found [record::number $entry value]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "record: $path has [llength $found] values of $row at $corner"
+    }
+    lindex $found 0
+}
+
 # The only row whose column key holds 1
 proc record::marked {rows key} {
     set found {}

@@ -161,6 +161,20 @@ test search-1.5 {six steps leave the bracket wider than 1 ps} -body {
     naive 500 6
 } -returnCodes error -result {env: d is still between 496.250 ps and 512.500 ps after 6 steps}
 
+test search-1.7 {ten steps leave 1.016 ps, just past the resolution} -body {
+    naive 500 10
+} -returnCodes error -match glob -result {env: d is still between * after 10 steps}
+
+test search-1.8 {eleven steps leave 0.508 ps} -body {
+    set d [dict get [naive 500 11] delay1_min_ps]
+    expr {$d >= 500 && $d - 500 < 1}
+} -result 1
+
+test search-1.9 {a naive form that holds from d = 0 on} -body {
+    set result [naive -0.5]
+    list [dict get $result holds_all] [dict get [naive 0.5] holds_all]
+} -result {1 0}
+
 test search-1.6 {a callback that gives no holds} -body {
     env::naive {dict create dip_mv} -40 1000 12 1.0
 } -returnCodes error -result {env: the run at d = -40 ps gave no holds}
@@ -238,6 +252,26 @@ test measure-1.1 {dip just under 10 % of VDD} -body {
 test measure-1.2 {dip just over 10 % of VDD} -body {
     judged dip_over.txt
 } -result {0 0 {1 1 1} 121.0}
+
+test measure-1.10 {an overshoot that settles 10 mV under VDD} -body {
+    judged overshoot.txt
+} -result {1 0 {1 1 1} 10.0}
+
+test measure-1.11 {held state just over 90 % of VDD} -body {
+    judged held_over.txt
+} -result {1 0 {1 1 1} 115.0}
+
+test measure-1.12 {held state just under 90 % of VDD} -body {
+    judged held_under.txt
+} -result {0 1 {1 0 1} 125.0}
+
+test measure-1.13 {end state just under 10 % of VDD} -body {
+    judged end_under.txt
+} -result {1 0 {1 1 1} 119.0}
+
+test measure-1.14 {end state just over 10 % of VDD} -body {
+    judged end_over.txt
+} -result {1 1 {1 1 0} 119.0}
 
 test measure-1.3 {Y high before B rises} -body {
     judged early.txt

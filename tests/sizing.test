@@ -437,7 +437,7 @@ test record-1.4 {a row that does not fit the header is not written} -body {
 # A loop that dropped the input sources' charge (a fifth of the energy) would
 # give 24 fJ here and fail.
 test energy-1.1 {signoff's value of the typical corner} -body {
-    energy::signoff [input values_good.csv] cel2_handshake_energy typ_1p20V_25C
+    record::value [input values_good.csv] cel2_handshake_energy typ_1p20V_25C
 } -result 30.000
 
 test energy-1.2 {equal energies pass} -body {
@@ -469,6 +469,6 @@ test energy-1.7 {garbled final energy} -body {
 
 test energy-1.8 {no value from signoff} -body {
     energy::main [input record_good.csv] [input values_missing.csv]
-} -returnCodes error -match glob -result {energy: *values_missing.csv has 0 values of cel2_handshake_energy at typ_1p20V_25C}
+} -returnCodes error -match glob -result {record: *values_missing.csv has 0 values of cel2_handshake_energy at typ_1p20V_25C}
 
 cleanupTests

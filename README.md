@@ -148,8 +148,8 @@ ends 1.5 ns later.
 
 - A reference run with A held high gives Y's 50 % time and the B-to-Y delay (`b_to_y_ps`).
 - Each run judges three states (Y under 10 % of VDD before B rises, over 90 % 1.5 ns after A
-  falls, under 10 % after B falls), and Y's largest drop below its own peak from its 50 % time to
-  B's fall (`dip_mv`). Y holds at d when the second state is right and the drop is no more than
+  falls, under 10 % after B falls), and Y's largest drop below the lesser of its own peak and VDD
+  from its 50 % time to B's fall (`dip_mv`). Y holds at d when the second state is right and the drop is no more than
   10 % of VDD. The drop is read from Y's 50 % time because the output stage pulls Y some 70 mV
   under ground while B rises, which is no loss of the held state.
 - `signoff` runs it as a command with the extracted netlist and the corner's header, once per
@@ -190,19 +190,22 @@ In the CI run of commit CIRUN:
 
 | Corner | delay1_min (ps) | delay2 (ps) | Liberty delay2 (ps) | `errors_slow` | `dip_mv` at d = 1 ns |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 9.6 | 68.0 | 71.8 | 0 | 74.0 |
-| slow_1p08V_125C | 25.7 | 112.6 | 117.5 | 0 | 66.7 |
-| fast_1p32V_m40C | 1.9 | 43.1 | 45.7 | 0 | 75.2 |
+| typ_1p20V_25C | 9.6 | 68.0 | 71.8 | 0 | 9.4 |
+| slow_1p08V_125C | 25.7 | 112.6 | 117.5 | 0 | 12.5 |
+| fast_1p32V_m40C | 1.9 | 43.1 | 45.7 | 0 | 7.1 |
 
-- delay1_min is well under delay2, because A's fall must itself pass through x1 and x2 before it
-  meets the fed-back nby at the NAND3. The race is between delay2 and d plus that NAND delay.
-- Even at d = 1 ns, the drop of y when A falls reaches up to 62 % of the 10 % bound, as the NAND3's
-  series stack shares its charge with y. The library cells drop 13 mV at most.
+- delay1_min lies under delay2 by 41 to 87 ps, of the order of one NAND2 delay. A's fall must
+  itself pass through x1 and x2 before it meets the fed-back nby at the NAND3, so the race is
+  between delay2 and d plus that delay.
+- With a slow environment the naive form holds as well as the library cells. At d = 1 ns, A's
+  fall first kicks y up to 1.27 V at typ, and its lowest point after that is at most 12.5 mV
+  under VDD over the three corners. Over their grids and both corners, CEL2_MAJ_X1 drops
+  12.7 mV at most and CEL2_SS_X1 2.9 mV.
 - `make delay2-crosscheck` (`char/delay2.tcl`) sums the kit's Liberty `cell_fall` of
   `sg13g2_nand2_1` from B at the measured slew of y and the load on nby (the `fall_capacitance`
   of pin C of `sg13g2_nand3_1` plus the extracted capacitors on nby, 2.10 fF) and fails when
   it differs from delay2 by more than 9 % at any corner. The swapped edge (`cell_rise`) is
-  12.6 % away at typ and a factor of 2 is 50 % away, so both fail.
+  12.6 % away at typ, twice the measured delay 89.5 % and half of it 52.6 %, so all three fail.
 
 ## Views
 
