@@ -42,7 +42,7 @@ the pending list.
        limits file (the plan, Sign-off).
      - ``signoff validate`` of both locked limits files, which passes. ``signoff run`` of the
        naive_cel configuration runs whole in CI at its three corners and ended in SIGNOFF PASS in
-       the CI run of commit CIRUN. The adder4 configuration is not built yet.
+       the CI run of commit fa5777c. The adder4 configuration is not built yet.
    * - 2
      - With stretch rows alone, the spec check of naive_cel finds no binding row measured and fails
        CI, although the study gates nothing.
@@ -50,7 +50,7 @@ the pending list.
      - The binding row naive_slow_env requires the naive form to work with d = 1 ns. naive_delay2
        and naive_delay1_min stay stretch rows.
      - ``signoff run`` of the naive_cel configuration in CI, where naive_slow_env passed at all
-       three corners in the CI run of commit CIRUN (no wrong state with d = 1 ns) and the two
+       three corners in the CI run of commit fa5777c (no wrong state with d = 1 ns) and the two
        stretch rows are printed with their figures.
    * - 3
      - With DT evaluated low, operands back at null and EN high, nothing held DT, because the half
@@ -107,7 +107,7 @@ the pending list.
      - The range of d extends below zero, both ends are checked before bisecting, and a cell that
        holds over the whole range reports that as its own result. Row 13 changes where d is
        measured from.
-     - The cel2_ss_env, cel2_maj_env and naive_env benches. In the CI run of commit CIRUN both
+     - The cel2_ss_env, cel2_maj_env and naive_env benches. In the CI run of commit fa5777c both
        library cells held at d = 0 at both corners (``holds_all = 1``), and the naive form's
        search failed at its low end, held at 1 ns and bisected to delay1_min of 9.6, 25.7 and
        1.9 ps (tt, ss, ff). ``tests/env.test`` checks the search with a threshold just inside and
@@ -172,7 +172,7 @@ the pending list.
        d ≥ 0, and a negative d is used only to bracket the search for the naive form.
      - The environment-delay benches, which time d from Y's 50 % crossing (README, Environment
        delay). The library rows are judged over the grid from 0 to 1 ns and passed at both corners
-       in the CI run of commit CIRUN. ``tests/env.test`` places A's fall from Y's time in a
+       in the CI run of commit fa5777c. ``tests/env.test`` places A's fall from Y's time in a
        reference run and checks it on a behavioural form with a known delay.
    * - 14
      - The hold row read an input edge, not leakage. With A = 1, B = 0 and EN high, the return of
@@ -227,7 +227,7 @@ the pending list.
        form's low end is minus its own B-to-y delay, where it must fail, and only a failing high
        end is an error.
      - The cel2_ss_env, cel2_maj_env and naive_env benches, run by ``signoff`` in the CI run of
-       commit CIRUN, where both library rows passed with ``holds_all = 1`` and naive_slow_env
+       commit fa5777c, where both library rows passed with ``holds_all = 1`` and naive_slow_env
        passed at all three corners. ``tests/env.test`` checks each end: a naive low end that holds
        and a high end that fails are errors, and a library cell that holds at d = 0 reports
        ``holds_all = 1`` with no bisection.

@@ -86,7 +86,9 @@ parallel up to the cores). `build/sizing/record.csv` holds every evaluation, and
 
 In the CI run of commit 902dc15 on two cores the loop took 163 s and saved 7.6 % at 1.2 V (38.29
 to 35.38 fJ per handshake into 5 fF), so the stretch row is missed and listed in
-`signoff/pending`. `signoff` measured the same 35.38 fJ on the committed cell and a flip margin of
+`signoff/pending`. Until commit a028be9 the pool ran every evaluation after the first on one core,
+because GNU nproc honours OMP_NUM_THREADS, which the pool sets to 1 for ngspice. `pool::cores`
+now counts the cores without it, and the loop took 84 s in the CI run of commit fa5777c. `signoff` measured the same 35.38 fJ on the committed cell and a flip margin of
 290.8 mV at the slow corner.
 
 ## Domino benches
@@ -166,7 +168,7 @@ fails, or a naive low end that holds, stops the bench with an error. delay2 is m
 d = 1 ns run from Y's 50 % rise to the 50 % fall of nby, the output of the feedback NAND on B and
 Y, and `y_slew_ps` is Y's 20 % to 80 % rise there.
 
-In the CI run of commit CIRUN, both library cells held at every d at both corners:
+In the CI run of commit fa5777c, both library cells held at every d at both corners:
 
 | Cell | Corner | `b_to_y_ps` | `errors` | `holds_all` | Largest `dip_mv` |
 |---|---|---|---|---|---|
@@ -186,7 +188,7 @@ CEL2_SS_X1 and plots Y's drop against d. That page and its plot are written by
 `study/naive_cel.tcl` and `study/plot.py`, which rerun the bench every 5 ps of d on the netlists
 and headers of the sign-off runs and fail when the sweep does not bracket delay1_min.
 
-In the CI run of commit CIRUN:
+In the CI run of commit fa5777c:
 
 | Corner | delay1_min (ps) | delay2 (ps) | Liberty delay2 (ps) | `errors_slow` | `dip_mv` at d = 1 ns |
 |---|---|---|---|---|---|
