@@ -275,7 +275,7 @@ proc study::page {path svg rows scratch run} {
         "NAIVE_CEL is its die, with the margins and power stripes of a block." ""
 
     lappend lines "## Dip of y against d" ""
-    lappend lines "!\[Largest drop of y below its peak against d\]($svg)" ""
+    lappend lines "!\[Largest drop of y below the lesser of its peak and VDD, against d\]($svg)" ""
     lappend lines \
         "Open markers are runs in which y does not hold. Far below delay1_min the naive form's y never" \
         "rises, so the drop is small while the held state is wrong. The drop is counted below the" \

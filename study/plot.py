@@ -66,7 +66,7 @@ def plot(curves, out, run):
               color="0.4")
     axes.axvline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("d, from y's 50 % rise to A's 50 % fall (ps)")
-    axes.set_ylabel("largest drop of y below its peak (mV)")
+    axes.set_ylabel("largest drop of y below the lesser of its peak and VDD (mV)", fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
