@@ -88,17 +88,22 @@ proc merge {key source {def ""} {extra ""}} {
     list $status [lindex [lsearch -all -inline [split $output \n] merge:*] end]
 }
 
-proc cell_gds {folder name} {
-    file mkdir $folder
-    exec klayout -zz -r [file join $::here cases block cell_gds.py] \
-        -rd name=$name -rd out=[file join $folder $name.gds]
+# Stand-in GDS files: a folder of one-cell files and three libraries, written
+# in one start of KLayout
+set gds [dict create \
+    both/INV_X1.gds {INV_X1 {}} both/TAP.gds {TAP {}} inverter_only/INV_X1.gds {INV_X1 {}} \
+    spares.gds {{SPARE_A INV_X1 TAP SPARE_B} {}} no_tap.gds {{INV_X1 SPARE_A} {}} \
+    empty_tap.gds {INV_X1 TAP}]
+set plan {}
+dict for {name cells} $gds {
+    file mkdir [file dirname [file join $scratch $name]]
+    lappend plan [join [list [file join $scratch $name] [join [lindex $cells 0] ,] \
+        [join [lindex $cells 1] ,]] =]
 }
+exec klayout -zz -r [file join $here cases block gds.py] -rd plan=$plan
 
-proc library_gds {name full {empty ""}} {
-    set path [file join $::scratch $name.gds]
-    exec klayout -zz -r [file join $::here cases block library_gds.py] \
-        -rd full=$full -rd empty=$empty -rd out=$path
-    return $path
+proc library_gds {name} {
+    file join $::scratch $name.gds
 }
 
 # Top cells and all cells of the merged GDS, each list sorted
@@ -117,16 +122,11 @@ proc merged_cells {} {
 }
 
 test block-3.1 {merge fills every cell from its GDS} -body {
-    set folder [file join $scratch both]
-    cell_gds $folder INV_X1
-    cell_gds $folder TAP
-    lindex [merge cells $folder] 1
+    lindex [merge cells [file join $scratch both]] 1
 } -match glob -result {merge: *merged.gds with 2 cells: INV_X1 TAP}
 
 test block-3.2 {merge fails on a cell with no GDS} -body {
-    set folder [file join $scratch inverter_only]
-    cell_gds $folder INV_X1
-    merge cells $folder
+    merge cells [file join $scratch inverter_only]
 } -match glob -result {1 {merge: no GDS in * for TAP}}
 
 test block-3.3 {merge fails on a missing DEF} -body {
@@ -134,20 +134,20 @@ test block-3.3 {merge fails on a missing DEF} -body {
 } -match glob -result {1 {merge: no file *absent.def}}
 
 test block-3.4 {merge fills the placed cells from a library GDS} -body {
-    lindex [merge library [library_gds spares {SPARE_A INV_X1 TAP SPARE_B}]] 1
+    lindex [merge library [library_gds spares]] 1
 } -match glob -result {merge: *merged.gds with 2 cells: INV_X1 TAP}
 
 test block-3.5 {merge keeps no library cell that the block does not place} -body {
-    merge library [library_gds spares {SPARE_A INV_X1 TAP SPARE_B}]
+    merge library [library_gds spares]
     merged_cells
 } -result {one_inverter {INV_X1 TAP one_inverter}}
 
 test block-3.6 {merge fails on a cell missing from the library} -body {
-    merge library [library_gds no_tap {INV_X1 SPARE_A}]
+    merge library [library_gds no_tap]
 } -match glob -result {1 {merge: no cell in *no_tap.gds for TAP}}
 
 test block-3.7 {merge fails on a library cell that stays empty} -body {
-    merge library [library_gds empty_tap INV_X1 TAP]
+    merge library [library_gds empty_tap]
 } -result {1 {merge: TAP still empty after reading their GDS}}
 
 test block-3.8 {merge fails on a missing library} -body {
@@ -159,7 +159,7 @@ test block-3.9 {merge fails on a library that is no GDS} -body {
 } -match glob -result {1 {merge: cannot read *garbled_library.gds: *}}
 
 test block-3.10 {merge takes a GDS folder or a library, not both} -body {
-    merge cells [file join $scratch both] "" library=[library_gds spares {INV_X1 TAP}]
+    merge cells [file join $scratch both] "" library=[library_gds spares]
 } -match glob -result {1 {merge: usage: *}}
 
 # MULLER4 IN ICARUS
