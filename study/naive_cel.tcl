@@ -216,13 +216,14 @@ proc study::page {path svg rows scratch run} {
         "It is placed and routed from the kit's cells by block/flow.tcl, merged with the kit's GDS and" \
         "extracted by signoff. Once y has risen, it stays high after A falls only if x3 has pulled nby" \
         "low before A's fall reaches the NAND3 through x1 and x2. The form therefore works only while" \
-        "the environment is slower than its own feedback. CEL2_MAJ_X1 and CEL2_SS_X1 hold y inside" \
-        "one gate, so a correct cell holds for every d >= 0." ""
+        "the environment is slower than its own feedback. CEL2_MAJ_X1 holds its output through the" \
+        "B·Y branch of the same complex gate that A·B drives, and CEL2_SS_X1 through its keeper, so" \
+        "neither has such a race and a correct cell holds for every d >= 0." ""
     lappend lines \
         "The environment delay d is timed from y's 50 % rise to A's 50 % fall. delay1_min is the least" \
-        "d at which y holds, with no drop of more than 10 % of VDD below its own peak, found by" \
-        "bisection in 12 steps between minus the form's own B-to-y delay and 1 ns. delay2 is the" \
-        "delay from y's 50 % rise to nby's 50 % fall through x3." ""
+        "d at which y holds, with no drop of more than 10 % of VDD below the lesser of its peak and" \
+        "VDD, found by bisection in 12 steps between minus the form's own B-to-y delay and 1 ns." \
+        "delay2 is the delay from y's 50 % rise to nby's 50 % fall through x3." ""
 
     lappend lines "## The naive form at three corners" ""
     lappend lines "| Corner | B to y (ps) | delay1_min (ps) | delay2 (ps) | y slew, 20-80 % (ps) | errors with d = 1 ns | sweep fails at, holds at (ps) | sweep brackets delay1_min |"
@@ -278,8 +279,8 @@ proc study::page {path svg rows scratch run} {
     lappend lines "!\[Largest drop of y below the lesser of its peak and VDD, against d\]($svg)" ""
     lappend lines \
         "Open markers are runs in which y does not hold. Far below delay1_min the naive form's y never" \
-        "rises, so the drop is small while the held state is wrong. The drop is counted below the" \
-        "lesser of y's peak and VDD, so an overshoot that settles back is no drop." ""
+        "rises, so the drop is small while the held state is wrong. Because the drop is counted below" \
+        "VDD once y has passed it, an overshoot that settles back is no drop." ""
     lappend lines "The figures and the plot come from $run." ""
     set channel [open $path w]
     puts $channel [join $lines \n]
