@@ -21,17 +21,26 @@ namespace eval rows {
 # net draws no diffusion.
 #
 # Options: least {column width ...} widens columns, base moves the N row up
-# from the template's edge, and split keeps every N and P gate on its own poly.
+# from the template's edge, split keeps every N and P gate on its own poly,
+# and contacted {net ...} cuts nets that meet one column only, such as the
+# node of a diode-connected device.
 proc rows::columns {nrow prow devices ports {options {}}} {
     variable base $template::nactive_y0
     variable split 0
     set least {}
+    set forced {}
     dict for {key value} $options {
         switch -- $key {
             least { set least $value }
             base { set base $value }
             split { set split $value }
+            contacted { set forced $value }
             default { error "rows: unknown option '$key'" }
+        }
+    }
+    foreach net $forced {
+        if {$net ni $nrow && $net ni $prow} {
+            error "rows: $net is in neither row"
         }
     }
     if {[llength $nrow] != [llength $prow]} {
@@ -101,7 +110,7 @@ proc rows::columns {nrow prow devices ports {options {}}} {
         if {$i % 2} {
             set column [rows::gate_column $nrow $prow $i $devices]
         } else {
-            set column [rows::diffusion_column $nrow $prow $i $devices $ports $count]
+            set column [rows::diffusion_column $nrow $prow $i $devices [concat $ports $forced] $count]
         }
         set width [dict get $column width]
         set extra 0.0

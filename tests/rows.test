@@ -392,6 +392,28 @@ test rows-8.8 {unknown option fails} -body {
     rows::columns {VSS MN Y} {VDD MP Y} [inverter] {A Y VDD VSS} {spacing 1}
 } -returnCodes error -result {rows: unknown option 'spacing'}
 
+# FORCED CONTACTS
+# One device per row with its source on a rail and its drain on a net that
+# meets no other column, as a diode-connected device has.
+proc diode {{options {}}} {
+    set devices [dict merge [row_devices n {D MN1 VSS} {0.30}] [row_devices p {VDD MP1 E} {0.30}]]
+    rows::columns {D MN1 VSS} {VDD MP1 E} $devices {VDD VSS} $options
+}
+
+test rows-9.1 {a net in one column only is bare} -body {
+    list [dict get [lindex [diode] 0] n contacted] [dict get [lindex [diode] 2] p contacted]
+} -result {0 0}
+
+test rows-9.2 {a net listed as contacted gets a cut} -body {
+    set columns [diode {contacted {D E}}]
+    list [dict get [lindex $columns 0] n contacted] [dict get [lindex $columns 2] p contacted] \
+        [dict exists [lindex $columns 0] cut_x]
+} -result {1 1 1}
+
+test rows-9.3 {a contacted net in neither row fails} -body {
+    diode {contacted {F}}
+} -returnCodes error -result {rows: F is in neither row}
+
 # draw.tcl calls Magic only inside its procs, so plain tclsh can load it.
 test draw-1.1 {draw.tcl loads without Magic} -body {
     source [file join $here .. layout draw.tcl]
