@@ -8,8 +8,10 @@ KIT := $(PDK_ROOT)/$(PDK)
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
-CELLS := INV_X1 TAP FILL1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1 DRXOR2_DOM_X1
-LOGIC_CELLS := INV_X1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1 DRXOR2_DOM_X1
+CELLS := INV_X1 TAP FILL1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1 DRXOR2_DOM_X1 \
+  CEL3_SS_X1 TH23_SS_X1 TIEHL
+LOGIC_CELLS := INV_X1 TH12_X1 CEL2_SS_X1 CEL2_MAJ_X1 DRAND2_DOM_X1 DRXOR2_DOM_X1 \
+  CEL3_SS_X1 TH23_SS_X1 TIEHL
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 LAYOUT_SOURCES := $(wildcard layout/*.tcl) tech/template.tcl
 CHAR_RUN := $(addprefix char/,run.tcl cells.tcl deck.tcl spice.tcl tables.tcl liberty.tcl pool.tcl)
@@ -88,15 +90,28 @@ build/char/keeper/%.dict: build/extracted/%.spice $(KEEPER_RUN)
 	tclsh char/keeper.tcl $* > build/log/$*.keeper.log 2>&1 || { tail -n 20 build/log/$*.keeper.log; exit 1; }
 	cat build/log/$*.keeper.log
 
-# HOLD
+# HOLD AND FLIP
+# Our own runs of the sign-off hold and flip benches, for the datasheets
+SEMI_STATIC_CELLS := CEL2_SS_X1 CEL3_SS_X1 TH23_SS_X1
 HOLDS := $(DOMINO_CELLS:%=build/char/hold/%.dict)
-HOLD_RUN := char/hold.tcl char/cells.tcl char/spice.tcl char/pool.tcl sizing/bench.tcl \
-  benches/drand2_hold.sp benches/drxor2_hold.sp
+FLIPS := $(SEMI_STATIC_CELLS:%=build/char/flip/%.dict)
+FIGURES_RUN := char/figures.tcl char/cells.tcl char/spice.tcl char/pool.tcl sizing/bench.tcl
 
-build/char/hold/%.dict: build/extracted/%.spice $(HOLD_RUN)
+build/char/hold/DRAND2_DOM_X1.dict: benches/drand2_hold.sp
+build/char/hold/DRXOR2_DOM_X1.dict: benches/drxor2_hold.sp
+build/char/flip/CEL2_SS_X1.dict: benches/cel2_flip.sp
+build/char/flip/CEL3_SS_X1.dict: benches/cel3_flip.sp
+build/char/flip/TH23_SS_X1.dict: benches/th23_flip.sp
+
+build/char/hold/%.dict: build/extracted/%.spice $(FIGURES_RUN)
 	@mkdir -p build/log
-	tclsh char/hold.tcl $* > build/log/$*.hold.log 2>&1 || { tail -n 20 build/log/$*.hold.log; exit 1; }
+	tclsh char/figures.tcl hold $* > build/log/$*.hold.log 2>&1 || { tail -n 20 build/log/$*.hold.log; exit 1; }
 	cat build/log/$*.hold.log
+
+build/char/flip/%.dict: build/extracted/%.spice $(FIGURES_RUN)
+	@mkdir -p build/log
+	tclsh char/figures.tcl flip $* > build/log/$*.flip.log 2>&1 || { tail -n 20 build/log/$*.flip.log; exit 1; }
+	cat build/log/$*.flip.log
 
 # DATASHEETS
 datasheets: $(CELLS:%=build/views/doc/%.md) $(CELLS:%=build/views/doc/%.svg)
@@ -106,7 +121,8 @@ build/views/doc/%.svg: build/gds/%.gds build/views/lef/%.lef char/picture.py
 	klayout -zz -r char/picture.py -rd gds=$< -rd svg=$@
 
 build/views/doc/%.md: build/views/doc/%.svg build/views/lef/%.lef $(LIBS) tech/template.tcl char/datasheet.tcl char/liberty.tcl char/cells.tcl char/deck.tcl \
-  $$(filter build/char/keeper/$$*.dict,$(KEEPERS)) $$(filter build/char/hold/$$*.dict,$(HOLDS))
+  $$(filter build/char/keeper/$$*.dict,$(KEEPERS)) $$(filter build/char/hold/$$*.dict,$(HOLDS)) \
+  $$(filter build/char/flip/$$*.dict,$(FLIPS))
 	tclsh char/datasheet.tcl $(@D) $*
 
 # CROSS-CHECK

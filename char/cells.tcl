@@ -21,6 +21,9 @@ namespace eval cells {
     # pin of the arc. A state is held for leakage. Hidden entries are input
     # edges that leave the outputs where they are. A domino cell starts
     # precharged with every input low, and its inputs only rise while EN is high.
+    # A tie cell has no inputs and one state, its leakage.
+    # inverse names the node that holds !Y in a semi-static cell, for the node
+    # set of its leakage states.
 
     # C-elements share their pins, statetable and runs.
     variable celement {
@@ -57,6 +60,121 @@ namespace eval cells {
             {pin B edge fall when "!A&!Y" start {A 0 B 0} set {B 1}}
             {pin B edge rise when "A&Y" start {A 1 B 1} set {B 0}}
             {pin B edge fall when "A&Y" start {A 1 B 1} set {}}
+        }
+    }
+
+    # Three-input C-element: Y follows the inputs when all three agree.
+    variable celement3 {
+        ports {A B C Y VDD VSS}
+        inputs {A B C}
+        output Y
+        node IQ
+        inverse x
+        table {
+            {L L L - L}
+            {H H H - H}
+            {L L H - N}
+            {L H L - N}
+            {L H H - N}
+            {H L L - N}
+            {H L H - N}
+            {H H L - N}
+        }
+        arcs {
+            {pin A edge rise out rise when "B&C" start {A 0 B 0 C 0} set {B 1 C 1}}
+            {pin A edge fall out fall when "!B&!C" start {A 1 B 1 C 1} set {B 0 C 0}}
+            {pin B edge rise out rise when "A&C" start {A 0 B 0 C 0} set {A 1 C 1}}
+            {pin B edge fall out fall when "!A&!C" start {A 1 B 1 C 1} set {A 0 C 0}}
+            {pin C edge rise out rise when "A&B" start {A 0 B 0 C 0} set {A 1 B 1}}
+            {pin C edge fall out fall when "!A&!B" start {A 1 B 1 C 1} set {A 0 B 0}}
+        }
+        states {
+            {when "!A&!B&!C&!Y" start {A 0 B 0 C 0} set {}}
+            {when "A&B&C&Y" start {A 1 B 1 C 1} set {}}
+            {when "A&!B&!C&!Y" start {A 0 B 0 C 0} set {A 1}}
+            {when "!A&B&!C&!Y" start {A 0 B 0 C 0} set {B 1}}
+            {when "!A&!B&C&!Y" start {A 0 B 0 C 0} set {C 1}}
+            {when "A&B&!C&!Y" start {A 0 B 0 C 0} set {A 1 B 1}}
+            {when "A&!B&C&!Y" start {A 0 B 0 C 0} set {A 1 C 1}}
+            {when "!A&B&C&!Y" start {A 0 B 0 C 0} set {B 1 C 1}}
+            {when "!A&B&C&Y" start {A 1 B 1 C 1} set {A 0}}
+            {when "A&!B&C&Y" start {A 1 B 1 C 1} set {B 0}}
+            {when "A&B&!C&Y" start {A 1 B 1 C 1} set {C 0}}
+            {when "!A&!B&C&Y" start {A 1 B 1 C 1} set {A 0 B 0}}
+            {when "!A&B&!C&Y" start {A 1 B 1 C 1} set {A 0 C 0}}
+            {when "A&!B&!C&Y" start {A 1 B 1 C 1} set {B 0 C 0}}
+        }
+        hidden {
+            {pin A edge rise when "!B&!C&!Y" start {A 0 B 0 C 0} set {}}
+            {pin A edge fall when "!B&!C&!Y" start {A 0 B 0 C 0} set {A 1}}
+            {pin A edge rise when "B&C&Y" start {A 1 B 1 C 1} set {A 0}}
+            {pin A edge fall when "B&C&Y" start {A 1 B 1 C 1} set {}}
+            {pin B edge rise when "!A&!C&!Y" start {A 0 B 0 C 0} set {}}
+            {pin B edge fall when "!A&!C&!Y" start {A 0 B 0 C 0} set {B 1}}
+            {pin B edge rise when "A&C&Y" start {A 1 B 1 C 1} set {B 0}}
+            {pin B edge fall when "A&C&Y" start {A 1 B 1 C 1} set {}}
+            {pin C edge rise when "!A&!B&!Y" start {A 0 B 0 C 0} set {}}
+            {pin C edge fall when "!A&!B&!Y" start {A 0 B 0 C 0} set {C 1}}
+            {pin C edge rise when "A&B&Y" start {A 1 B 1 C 1} set {C 0}}
+            {pin C edge fall when "A&B&Y" start {A 1 B 1 C 1} set {}}
+        }
+    }
+
+    # 2-of-3 threshold cell with hysteresis: Y sets when two inputs are high
+    # and resets only when all three are low. A rising input sets Y only where
+    # exactly one other input is high, so each input has two rising arcs.
+    variable threshold23 {
+        ports {A B C Y VDD VSS}
+        inputs {A B C}
+        output Y
+        node IQ
+        inverse x
+        table {
+            {L L L - L}
+            {H H - - H}
+            {H L H - H}
+            {L H H - H}
+            {H L L - N}
+            {L H L - N}
+            {L L H - N}
+        }
+        arcs {
+            {pin A edge rise out rise when "B&!C" start {A 0 B 0 C 0} set {B 1}}
+            {pin A edge rise out rise when "!B&C" start {A 0 B 0 C 0} set {C 1}}
+            {pin A edge fall out fall when "!B&!C" start {A 1 B 1 C 1} set {B 0 C 0}}
+            {pin B edge rise out rise when "A&!C" start {A 0 B 0 C 0} set {A 1}}
+            {pin B edge rise out rise when "!A&C" start {A 0 B 0 C 0} set {C 1}}
+            {pin B edge fall out fall when "!A&!C" start {A 1 B 1 C 1} set {A 0 C 0}}
+            {pin C edge rise out rise when "A&!B" start {A 0 B 0 C 0} set {A 1}}
+            {pin C edge rise out rise when "!A&B" start {A 0 B 0 C 0} set {B 1}}
+            {pin C edge fall out fall when "!A&!B" start {A 1 B 1 C 1} set {A 0 B 0}}
+        }
+        states {
+            {when "!A&!B&!C&!Y" start {A 0 B 0 C 0} set {}}
+            {when "A&B&C&Y" start {A 1 B 1 C 1} set {}}
+            {when "A&!B&!C&!Y" start {A 0 B 0 C 0} set {A 1}}
+            {when "!A&B&!C&!Y" start {A 0 B 0 C 0} set {B 1}}
+            {when "!A&!B&C&!Y" start {A 0 B 0 C 0} set {C 1}}
+            {when "A&B&!C&Y" start {A 1 B 1 C 1} set {C 0}}
+            {when "A&!B&C&Y" start {A 1 B 1 C 1} set {B 0}}
+            {when "!A&B&C&Y" start {A 1 B 1 C 1} set {A 0}}
+            {when "A&!B&!C&Y" start {A 1 B 1 C 1} set {B 0 C 0}}
+            {when "!A&B&!C&Y" start {A 1 B 1 C 1} set {A 0 C 0}}
+            {when "!A&!B&C&Y" start {A 1 B 1 C 1} set {A 0 B 0}}
+        }
+        hidden {
+            {pin A edge rise when "!B&!C&!Y" start {A 0 B 0 C 0} set {}}
+            {pin A edge fall when "!B&!C&!Y" start {A 0 B 0 C 0} set {A 1}}
+            {pin A edge rise when "B&C&Y" start {A 1 B 1 C 1} set {A 0}}
+            {pin A edge fall when "B&C&Y" start {A 1 B 1 C 1} set {}}
+            {pin B edge rise when "!A&!C&!Y" start {A 0 B 0 C 0} set {}}
+            {pin B edge fall when "!A&!C&!Y" start {A 0 B 0 C 0} set {B 1}}
+            {pin B edge rise when "A&C&Y" start {A 1 B 1 C 1} set {B 0}}
+            {pin B edge fall when "A&C&Y" start {A 1 B 1 C 1} set {}}
+            {pin C edge rise when "!A&!B&!Y" start {A 0 B 0 C 0} set {}}
+            {pin C edge fall when "!A&!B&!Y" start {A 0 B 0 C 0} set {C 1}}
+            {pin C edge rise when "A&B&Y" start {A 1 B 1 C 1} set {C 0}}
+            {pin C edge fall when "A&B&Y" start {A 1 B 1 C 1} set {}}
         }
     }
 
@@ -112,6 +230,16 @@ namespace eval cells {
         } \
         CEL2_SS_X1 $celement \
         CEL2_MAJ_X1 $celement \
+        CEL3_SS_X1 $celement3 \
+        TH23_SS_X1 $threshold23 \
+        TIEHL {
+            ports {HI LO VDD VSS}
+            inputs {}
+            outputs {HI "1" LO "0"}
+            states {
+                {when "" start {} set {}}
+            }
+        } \
         DRAND2_DOM_X1 {
             ports {A_T A_F B_T B_F EN Y_T Y_F VDD VSS}
             inputs {A_T A_F B_T B_F EN}
@@ -245,6 +373,11 @@ namespace eval cells {
             error "cells: an arc of $cell names no output"
         }
         lindex $outputs 0
+    }
+
+    # Whether ngspice runs characterise the cell; taps and fillers have no states.
+    proc characterised {cell} {
+        expr {[get $cell states] ne ""}
     }
 
     proc names {} {

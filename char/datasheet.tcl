@@ -7,23 +7,58 @@ namespace eval datasheet {
     variable root $::root
     variable keepers [file join build char keeper]     ;# keeper results, from the root
     variable holds [file join build char hold]         ;# hold bench results, from the root
+    variable flips [file join build char flip]         ;# flip bench results, from the root
 
     # What each cell is, and the sign-off bench of a cell without logic
     variable descriptions {
-        INV_X1     {summary "an inverter"}
+        INV_X1     {summary "an inverter" kit {sg13g2_inv_1}}
         TAP        {summary "a tap cell with the NWell and substrate ties of a row" bench tap_rails tap 1}
         FILL1      {summary "a one-site filler with the rails, NWell and pSD of a row" bench fill_rails}
         TH12_X1 {
             summary "a 1-of-2 threshold cell (static OR2)"
             detail "A NOR2 and an inverter give `Y = A | B`. On the two rails of a dual-rail\
                 pair, Y is the pair's validity."
+            kit {sg13g2_or2_1}
         }
-        CEL2_SS_X1 {summary "a two-input C-element (semi-static, weak-inverter keeper)"}
+        CEL2_SS_X1 {
+            summary "a two-input C-element (semi-static, weak-inverter keeper)"
+            flip {"A and B rise together to a level V" "A and B fall together to V"}
+            kit {sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand3_1}
+            form "the gate-level C-element `Y = A*B + A*Y + B*Y` of three NAND2 and one NAND3"
+        }
         CEL2_MAJ_X1 {
             summary "a two-input C-element (Muller's majority gate with feedback)"
             detail "A static complex gate computes `X = !(A*B + A*Y + B*Y)` and an inverter\
                 drives Y from X. The feedback from Y holds the state, so the cell has no keeper\
                 to overpower."
+            kit {sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand3_1}
+            form "the gate-level C-element `Y = A*B + A*Y + B*Y` of three NAND2 and one NAND3"
+        }
+        CEL3_SS_X1 {
+            summary "a three-input C-element (semi-static, weak-inverter keeper)"
+            flip {"A, B and C rise together to a level V" "A, B and C fall together to V"}
+            detail "Three series PMOS and three series NMOS drive the inverted node X, an inverter\
+                drives Y from X, and a weak inverter from Y holds X."
+            kit {sg13g2_nand3_1 sg13g2_or3_1 sg13g2_nand2_1 sg13g2_nand2_1}
+            form "the gate-level C-element `Y = A*B*C + Y*(A + B + C)` of a NAND3, an OR3 and two NAND2"
+        }
+        TH23_SS_X1 {
+            summary "a 2-of-3 threshold cell with hysteresis (semi-static, weak-inverter keeper)"
+            flip {"A and B rise together to a level V while C stays low (the weakest set)" "A, B and C fall together to V"}
+            detail "Three two-device NMOS stacks for `A*B + B*C + A*C` set the inverted node X\
+                low, three series PMOS reset it when every input is low, an inverter drives Y from\
+                X, and a weak inverter from Y holds X."
+            rule "It sets when two or three inputs are high, resets when all three are low and\
+                holds its last value otherwise."
+            kit {sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_or3_1 sg13g2_nand2_1 sg13g2_nand4_1}
+            form "the gate-level threshold cell `Y = A*B + B*C + A*C + Y*(A + B + C)` of four NAND2, an OR3 and a NAND4"
+        }
+        TIEHL {
+            summary "a tie cell"
+            detail "A diode-connected NMOS holds low the gate of the PMOS that drives HI, and a\
+                diode-connected PMOS holds high the gate of the NMOS that drives LO, so no gate\
+                sits on a supply pin. Taken as a rail pair, HI and LO give the dual-rail constant true."
+            kit {sg13g2_tiehi sg13g2_tielo}
         }
         DRAND2_DOM_X1 {
             summary "a dual-rail domino AND2"
@@ -184,11 +219,12 @@ namespace eval datasheet {
         if {[llength $pins] > 0} {
             set outputs [lmap pin [outputs $cell] {pinname $pin}]
             set inputs [lmap pin $pins {expr {$pin in $outputs ? [continue] : $pin}}]
-            append sentence " with [expr {[llength $inputs] > 1 ? "inputs" : "input"}] [words $inputs]"
-            if {[llength $outputs] > 1} {
-                append sentence ", and outputs [words $outputs]"
+            set what [expr {[llength $outputs] > 1 ? "outputs [words $outputs]" : "output $outputs"}]
+            if {[llength $inputs] == 0} {
+                append sentence " with $what"
             } else {
-                append sentence " and output $outputs"
+                append sentence " with [expr {[llength $inputs] > 1 ? "inputs" : "input"}] [words $inputs]"
+                append sentence [expr {[llength $outputs] > 1 ? ", and $what" : " and $what"}]
             }
         }
         append sentence .
@@ -200,6 +236,9 @@ namespace eval datasheet {
             [format "The cell is %.2f x %.2f um (%d sites of %s) with an area of %.2f um2." \
                 $width [dict get $size height] [template::sites $width] $template::site \
                 [liberty::attribute $cell area]]]
+        if {[dict exists $descriptions $name kit]} {
+            lappend lines "" [kit $name [liberty::attribute $cell area]]
+        }
         if {[llength $pins] == 0} {
             return $lines
         }
@@ -207,9 +246,82 @@ namespace eval datasheet {
             format "%s (%s, %.2f V, %s C)" [lindex [split $corner _] 0] \
                 [dict get $entry process] [dict get $entry vdd] [dict get $entry temp]
         }]
-        lappend lines "" "Figures are given at the corners [words $corners], and tables are read\
-            at input slew [dict get $::cells::stated slew] ns and load\
-            [femto [dict get $::cells::stated load]] fF."
+        set sentence "Figures are given at the corners [words $corners]"
+        if {[cells::get [pinname $cell] inputs] ne ""} {
+            append sentence ", and tables are read at input slew\
+                [dict get $::cells::stated slew] ns and load\
+                [femto [dict get $::cells::stated load]] fF"
+        }
+        lappend lines "" "$sentence."
+    }
+
+    # KIT
+    # Boundary area of each cell in the kit's LEF, by name
+    proc kit_areas {} {
+        variable kit_areas
+        if {![info exists kit_areas]} {
+            set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+            set kit_areas [lef_areas \
+                [file join $root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]]
+        }
+        return $kit_areas
+    }
+
+    proc lef_areas {path} {
+        if {![file readable $path]} {
+            error "datasheet: no LEF $path"
+        }
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set areas {}
+        foreach chunk [regexp -all -inline -indices -line {^MACRO\s+\S+\s*$} $text] {
+            lassign $chunk first
+            set rest [string range $text $first end]
+            regexp {^MACRO\s+(\S+)} $rest - macro
+            if {![regexp -indices "\n\\s*END\\s+$macro\\M" $rest end]} {
+                error "datasheet: kit macro $macro has no END"
+            }
+            set body [string range $rest 0 [lindex $end 0]]
+            if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $body - width height]} {
+                error "datasheet: kit macro $macro has no SIZE"
+            }
+            dict set areas $macro [expr {$width * $height}]
+        }
+        if {[dict size $areas] == 0} {
+            error "datasheet: $path has no macro"
+        }
+        return $areas
+    }
+
+    # The cell's area against the nearest form in kit cells. Both are
+    # boundaries, the figure that signoff's lvs check reports.
+    proc kit {name area} {
+        variable descriptions
+        set areas [kit_areas]
+        set total 0.0
+        set counts {}
+        foreach macro [dict get $descriptions $name kit] {
+            if {![dict exists $areas $macro]} {
+                error "datasheet: no $macro in the kit's LEF"
+            }
+            set total [expr {$total + [dict get $areas $macro]}]
+            dict incr counts $macro
+        }
+        set parts [lmap {macro count} $counts {
+            expr {$count > 1 ? "$count x $macro" : $macro}
+        }]
+        set share [format %.0f [expr {100.0 * $area / $total}]]
+        if {[dict exists $descriptions $name form]} {
+            return [format "In the kit's cells, %s (%s) takes %.2f um2, so this cell takes %s %% of\
+                its area." [dict get $descriptions $name form] [join $parts ", "] $total $share]
+        }
+        if {[llength $parts] > 1} {
+            return [format "The kit's %s take %.2f um2 together, so this cell takes %s %% of\
+                their area." [words $parts] $total $share]
+        }
+        format "The kit's %s takes %.2f um2, so this cell takes %s %% of its area." \
+            [words $parts] $total $share
     }
 
     proc function {name cell} {
@@ -241,8 +353,12 @@ namespace eval datasheet {
             }
             lappend rows [string map {L 0 H 1 - x N holds} [linsert $levels end $next]]
         }
-        list "## Function" "" "$pin is the state of the internal node $node. It follows the\
-            inputs when they agree and holds its last value otherwise." "" \
+        variable descriptions
+        set rule "It follows the inputs when they agree and holds its last value otherwise."
+        if {[dict exists $descriptions $name rule]} {
+            set rule [dict get $descriptions $name rule]
+        }
+        list "## Function" "" "$pin is the state of the internal node $node. $rule" "" \
             {*}[grid [linsert $inputs end "$pin next"] $rows]
     }
 
@@ -379,8 +495,13 @@ namespace eval datasheet {
             } else {
                 set key [list $output [dict get $arc when]]
             }
+            # A threshold cell has two rising arcs from each input, and the cycle
+            # takes the costlier.
             if {[dict exists $pairs $key $out]} {
-                error "datasheet: $name.dict at $corner has two $out arcs for $key"
+                if {$precharged} {
+                    error "datasheet: $name.dict at $corner has two $out arcs for $key"
+                }
+                set energy [greater [dict get $pairs $key $out] $energy]
             }
             dict set pairs $key $out $energy
         }
@@ -414,6 +535,10 @@ namespace eval datasheet {
             }
         }
         list $headers [llength [dict get $data hidden]] $figures
+    }
+
+    proc greater {a b} {
+        expr {$a >= $b ? $a : $b}
     }
 
     proc energy {name cells} {
@@ -451,6 +576,10 @@ namespace eval datasheet {
             lappend lines "The energy drawn from VDD for one full cycle of $what (a rise and a\
                 fall) into $load fF was computed from the characteriser's results as the internal\
                 energies of the rise and fall arcs from one input plus $square of the load."
+            if {[several $cells]} {
+                lappend lines "Where an input has two arcs of one edge, the cycle takes the one\
+                    of greater energy."
+            }
         }
         if {$hidden > 0} {
             set what [expr {[llength $outputs] > 1 ? "move no output" : "leave $outputs where it is"}]
@@ -458,6 +587,25 @@ namespace eval datasheet {
                 energy as internal power on the input pins."
         }
         concat $lines [list ""] [grid [list Corner "VDD (V)" "$square (fJ)" {*}$headers] $cycles]
+    }
+
+    # Whether some input has two timing groups of one edge on an output
+    proc several {cells} {
+        set cell [lindex $cells 1]
+        foreach output [outputs $cell] {
+            set seen {}
+            dict for {key group} [arcs $cell [pinname $output] timing] {
+                foreach table [dict get $group groups] {
+                    if {[regexp {^cell_(rise|fall)$} [dict get $table type] - edge]} {
+                        if {[dict exists $seen [lindex $key 0] $edge]} {
+                            return 1
+                        }
+                        dict set seen [lindex $key 0] $edge 1
+                    }
+                }
+            }
+        }
+        return 0
     }
 
     proc leakage {cells} {
@@ -576,6 +724,43 @@ namespace eval datasheet {
 
     # HOLD
     # The hold bench's figures by corner, from the characteriser's own runs
+    # FLIP MARGIN
+    proc flips {name} {
+        variable flips
+        set relative [file join $flips $name.dict]
+        set data [results $relative]
+        foreach corner [dict keys $::cells::corners] {
+            foreach key {rise_mv fall_mv margin_mv} {
+                if {![dict exists $data $corner $key]} {
+                    error "datasheet: $relative has no $key at $corner"
+                }
+                set value [dict get $data $corner $key]
+                if {![string is double -strict $value] || $value != $value || $value < 0} {
+                    error "datasheet: $relative gives $key at $corner as '$value'"
+                }
+            }
+        }
+        return $data
+    }
+
+    proc flip {name} {
+        variable descriptions
+        set data [flips $name]
+        lassign [dict get $descriptions $name flip] rising falling
+        set rows [lmap corner [dict keys $::cells::corners] {
+            set figures [dict get $data $corner]
+            list $corner {*}[lmap key {rise_mv fall_mv margin_mv} {
+                format %.1f [dict get $figures $key]
+            }]
+        }]
+        list "## Keeper" "" "The stack must overpower the keeper. With Y settled low, $rising,\
+            and the least V at which Y has risen 2 ns later is the rise level. With Y high,\
+            $falling, and the greatest V at which Y has fallen is the fall level. The flip\
+            margin is the lesser of VDD less the rise level and the fall level, and the\
+            specification asks 150 mV at every corner." "" \
+            {*}[grid {Corner "Rise level (mV)" "Fall level (mV)" "Margin (mV)"} $rows]
+    }
+
     proc holds {name} {
         variable holds
         set relative [file join $holds $name.dict]
@@ -657,6 +842,9 @@ namespace eval datasheet {
             return [list "Generated by char/datasheet.tcl from [words $sources]."]
         }
         lappend sources "the characteriser's ngspice runs on the extracted netlist"
+        if {[cells::get $name inputs] eq ""} {
+            return [list "Generated by char/datasheet.tcl from [words $sources]."]
+        }
         list "Generated by char/datasheet.tcl from [words $sources], at the stated point (slew\
             [dict get $::cells::stated slew] ns, load [femto [dict get $::cells::stated load]] fF)."
     }
@@ -681,11 +869,18 @@ namespace eval datasheet {
         set first [lindex $found 1]
         set logic [expr {[llength [liberty::children $first pin]] > 0}]
         set sections [list [heading $name $first $size]]
-        if {$logic} {
+        if {$logic && [cells::get $name inputs] eq ""} {
+            lappend sections [function $name $first] [pins $found] \
+                [list "$name has no inputs and no timing arcs, and Liberty gives its outputs\
+                    as constants."] [leakage $found]
+        } elseif {$logic} {
             lappend sections [function $name $first] [pins $found] \
                 [timing [lindex $libraries 1] $found] [energy $name $found] [leakage $found]
             if {[cells::get $name precharge] ne ""} {
                 lappend sections [keeper $name] [hold $name]
+            }
+            if {[dict exists $descriptions $name flip]} {
+                lappend sections [flip $name]
             }
         } else {
             set sentence "$name has no logic and no pins other than [words [dict get $size pins]]."

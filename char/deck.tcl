@@ -66,6 +66,14 @@ namespace eval deck {
             lappend lines "cload_$o $o 0 {load*1e-12}" ".param yset_$o=0.5" \
                 ".nodeset v($o)={yset_$o*vdd}"
         }
+
+        # A three-input semi-static cell has two DC solutions wherever it holds,
+        # and a node set on Y alone let the slow corner settle in the other one.
+        set inverse [cells::get $cell inverse]
+        if {$inverse ne ""} {
+            set o [string tolower [cells::outputs $cell]]
+            lappend lines ".nodeset v(xdut.$inverse)={(1-yset_$o)*vdd}"
+        }
         lappend lines ".control" "set num_threads=1"
         return $lines
     }

@@ -224,6 +224,9 @@ namespace eval liberty {
             "    area : [area $cell];" \
             "    cell_leakage_power : [format %.6g [expr {$total / [llength $states]}]];"]
         foreach state $states {
+            if {[dict get $state when] eq ""} {
+                continue
+            }
             lappend lines "    leakage_power () \{" \
                 "      value : [format %.6g [dict get $state value]];" \
                 "      when : \"[dict get $state when]\";" \
@@ -246,7 +249,7 @@ namespace eval liberty {
     proc write {path corner cells results} {
         set lines [header $corner]
         foreach cell $cells {
-            if {[cells::get $cell inputs] eq ""} {
+            if {![cells::characterised $cell]} {
                 lappend lines {*}[physical $cell]
             } elseif {![dict exists $results $cell]} {
                 error "liberty: no results for $cell at $corner"

@@ -23,7 +23,7 @@ namespace eval char {
         set jobs {}
         foreach corner [dict keys $::cells::corners] {
             foreach cell $cells {
-                if {[cells::get $cell inputs] eq ""} {
+                if {![cells::characterised $cell]} {
                     continue
                 }
                 set number 0
@@ -196,7 +196,7 @@ namespace eval char {
         foreach corner [dict keys $::cells::corners] {
             set results {}
             foreach cell $cells {
-                if {[cells::get $cell inputs] ne ""} {
+                if {[cells::characterised $cell]} {
                     set data [collect $corner $cell]
                     save [file join $build $corner $cell.dict] $data
                     dict set results $cell $data

@@ -10,6 +10,9 @@ namespace eval verilog {
         if {[regexp {'} $function]} {
             error "verilog: postfix negation in '$function' is not supported"
         }
+        if {$function in {0 1}} {
+            return "1'b$function"
+        }
         string map {! ~ * & + |} $function
     }
 
@@ -227,12 +230,23 @@ namespace eval verilog {
             }
         }
 
-        lappend lines "module $name ([join $pins {, }]);" \
-            "  input [join $inputs {, }];" "  output [join $outputs {, }];" "" {*}$body "" "  specify"
-        foreach output $outputs {
-            lappend lines {*}[delays $cell $output]
+        lappend lines "module $name ([join $pins {, }]);"
+        if {[llength $inputs] > 0} {
+            lappend lines "  input [join $inputs {, }];"
         }
-        lappend lines "  endspecify" "endmodule" "`endcelldefine"
+        lappend lines "  output [join $outputs {, }];" "" {*}$body
+
+        # A tie cell has no timing, so it has no specify block.
+        set paths {}
+        foreach output $outputs {
+            lappend paths {*}[delays $cell $output]
+        }
+        if {[llength $paths] > 0} {
+            lappend lines "" "  specify" {*}$paths "  endspecify"
+        } elseif {[llength $inputs] > 0} {
+            error "verilog: $name has inputs and no timing"
+        }
+        lappend lines "endmodule" "`endcelldefine"
         return $lines
     }
 

@@ -141,4 +141,22 @@ test deck-3.7 {hidden edges of a two-output cell watch both outputs} -body {
     lsearch -inline -all [deck::hidden hidden0 DRAND2_DOM_X1 typ_1p20V_25C $entry] {meas tran y*}
 } -result {{meas tran y0_0 find v(y_t) at=$&tw} {meas tran y1_0 find v(y_t) at=$&tl} {meas tran y0_1 find v(y_f) at=$&tw} {meas tran y1_1 find v(y_f) at=$&tl}}
 
+# THREE-INPUT CELLS
+test deck-4.1 {a three-input semi-static cell also sets its inverted node, opposite Y} -body {
+    lsearch -all -inline [deck::header TH23_SS_X1 slow_1p08V_125C cell.spice] {.nodeset*}
+} -result {{.nodeset v(y)={yset_y*vdd}} {.nodeset v(xdut.x)={(1-yset_y)*vdd}}}
+
+test deck-4.2 {a two-input C-element sets Y alone} -body {
+    lsearch -all -inline [deck::header CEL2_SS_X1 slow_1p08V_125C cell.spice] {.nodeset*}
+} -result {{.nodeset v(y)={yset_y*vdd}}}
+
+test deck-4.3 {a three-input arc sets the other two inputs before its edge} -body {
+    set arc [lindex [cells::get TH23_SS_X1 arcs] 1]
+    lsearch -all -inline [deck::arc arc1 TH23_SS_X1 typ_1p20V_25C $arc] {alterparam [abc]?=*}
+} -result {{alterparam a0=0} {alterparam a1=0} {alterparam a2=1} {alterparam b0=0} {alterparam b1=0} {alterparam b2=0} {alterparam c0=0} {alterparam c1=1} {alterparam c2=1}}
+
+test deck-4.4 {the leakage state of a tie cell gives both outputs their levels} -body {
+    lsearch -all -inline [deck::state state0 TIEHL typ_1p20V_25C {when "" start {} set {}}] {alterparam*}
+} -result {{alterparam yset_hi=1} {alterparam yset_lo=0}}
+
 cleanupTests

@@ -17,7 +17,7 @@ close [file tempfile scratch birch-liberty]
 file delete $scratch
 configure -tmpdir $scratch
 makeDirectory build/views/lef
-foreach {cell width} {INV_X1 1.44 CEL2_SS_X1 5.76 TAP 0.96} {
+foreach {cell width} {INV_X1 1.44 CEL2_SS_X1 5.76 TAP 0.96 TIEHL 1.44 TH23_SS_X1 3.84} {
     makeFile "MACRO $cell\n  SIZE $width BY 5.040 ;\nEND $cell" $cell.lef \
         [file join $scratch build views lef]
 }
@@ -208,6 +208,49 @@ test liberty-4.3 {pin capacitance is the mean of rise and fall} -body {
     set second [liberty::attribute [liberty::child [liberty::child [library $results] cell INV_X1] pin A] capacitance]
     list $first $second
 } -result {0.003 0.003}
+
+# THREE-INPUT AND TIE CELLS
+proc later {} {
+    set path [file join $::scratch later.lib]
+    set results [dict create TH23_SS_X1 [results TH23_SS_X1] TIEHL [results TIEHL {55}]]
+    liberty::write $path typ_1p20V_25C {TH23_SS_X1 TIEHL} $results
+    liberty::parse $path
+}
+
+test liberty-7.1 {a tie cell has constant outputs and no timing} -body {
+    set cell [liberty::child [later] cell TIEHL]
+    lmap name {HI LO} {
+        set pin [liberty::child $cell pin $name]
+        list [liberty::attribute $pin direction] [liberty::attribute $pin function] \
+            [llength [liberty::children $pin timing]] [llength [liberty::children $pin internal_power]]
+    }
+} -result {{output 1 0 0} {output 0 0 0}}
+
+test liberty-7.2 {a tie cell's one state is its cell leakage, with no condition} -body {
+    set cell [liberty::child [later] cell TIEHL]
+    list [liberty::attribute $cell cell_leakage_power] [llength [liberty::children $cell leakage_power]] \
+        [llength [liberty::children $cell statetable]]
+} -result {55 0 0}
+
+test liberty-7.3 {three-input statetable keeps its hold rows} -body {
+    set table [lindex [liberty::children [liberty::child [later] cell TH23_SS_X1] statetable] 0]
+    list [dict get $table args] [lmap row [split [liberty::attribute $table table] ,] {string trim $row}]
+} -result {{{A B C} IQ} {{L L L : - : L} {H H - : - : H} {H L H : - : H} {L H H : - : H} {H L L : - : N} {L H L : - : N} {L L H : - : N}}}
+
+test liberty-7.4 {two rising arcs of one input keep their own three-input conditions} -body {
+    set pin [liberty::child [liberty::child [later] cell TH23_SS_X1] pin Y]
+    set found {}
+    foreach timing [liberty::children $pin timing] {
+        if {[liberty::attribute $timing related_pin] eq "A"} {
+            lappend found [liberty::attribute $timing when] [liberty::attribute $timing timing_sense]
+        }
+    }
+    set found
+} -result {B&!C positive_unate !B&C positive_unate !B&!C positive_unate}
+
+test liberty-7.5 {a tie cell without results fails} -body {
+    liberty::write [file join $scratch tie.lib] typ_1p20V_25C {TIEHL} {}
+} -returnCodes error -result {liberty: no results for TIEHL at typ_1p20V_25C}
 
 # WRITER FAILURES
 test liberty-5.1 {cell without results} -body {

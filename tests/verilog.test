@@ -399,5 +399,62 @@ test verilog-8.4 {combinational XOR model fails exactly the hold checks} -body {
     simulate $path DRXOR2
 } -result {29 {true_tf.hold true_ft.hold false_tt.hold false_ff.hold early.hold}}
 
+# TIE CELL
+set tie [file join $here cases verilog tie.lib]
+
+test verilog-7.1 {a tie cell has constant assigns, no inputs and no specify block} -body {
+    set text [written TIEHL $tie]
+    list [regexp -all -inline {assign \w+ = [^;]*;} $text] [regexp {\minput\M} $text] \
+        [regexp {specify} $text] [regexp -inline {module TIEHL \([^)]*\);} $text]
+} -result {{{assign HI = 1'b1;} {assign LO = 1'b0;}} 0 0 {{module TIEHL (HI, LO);}}}
+
+test verilog-7.2 {the tie model drives 1 and 0 in Icarus} -body {
+    written TIEHL $tie
+    set bench [file join $scratch tie_tb.v]
+    set channel [open $bench w]
+    puts $channel "module tie_tb; wire hi, lo; TIEHL tie (.HI(hi), .LO(lo));\
+        initial begin #1 \$display(\"levels %b %b\", hi, lo); end endmodule"
+    close $channel
+    set binary [file join $scratch tie.vvp]
+    exec iverilog -o $binary [file join $scratch TIEHL.v] $bench
+    exec vvp -n $binary
+} -result {levels 1 0}
+
+test verilog-7.3 {a cell with inputs and no timing fails} -body {
+    written UNTIMED_X1 $tie
+} -returnCodes error -result {verilog: UNTIMED_X1 has inputs and no timing}
+
+# THREE-INPUT UDP
+# Rows of the 2-of-3 primitive for 0/1 levels against the threshold rule
+proc threshold {a b c state} {
+    set high [expr {$a + $b + $c}]
+    expr {$high >= 2 ? 1 : ($high == 0 ? 0 : $state)}
+}
+
+test verilog-7.4 {TH23 primitive follows the threshold rule with hysteresis} -body {
+    set table "L L L : - : L, H H - : - : H, H L H : - : H, L H H : - : H, H L L : - : N, L H L : - : N, L L H : - : N"
+    set rows {}
+    foreach line [verilog::udp TH23_state {A B C} $table] {
+        if {[regexp {^\s*(\S) (\S) (\S) : (\S) : (\S) ;$} $line - a b c state next]} {
+            dict set rows "$a $b $c $state" $next
+        }
+    }
+    set wrong {}
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach c {0 1} {
+                foreach state {0 1} {
+                    set key "$a $b $c $state"
+                    set written [expr {[dict exists $rows $key] ? [dict get $rows $key] : "absent"}]
+                    if {$written ne [threshold $a $b $c $state]} {
+                        lappend wrong $key
+                    }
+                }
+            }
+        }
+    }
+    list $wrong [dict get $rows "1 1 x x"] [dict exists $rows "1 0 0 x"]
+} -result {{} 1 0}
+
 cleanupTests
 file delete -force $scratch

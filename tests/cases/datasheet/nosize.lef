@@ -1,0 +1,3 @@
+MACRO small_nand2
+  CLASS CORE ;
+END small_nand2
