@@ -172,24 +172,31 @@ proc patched {name} {
     pipeline [file join $copy block muller4 muller4.v]
 }
 
-test block-2.1 {muller4 passes a discarded token and sixteen with the sum and AND of each pair} -body {
+test block-2.1 {muller4 passes a discarded token and sixteen with the sum and carry of each triple} -body {
     pipeline [file join $root block muller4 muller4.v]
 } -result {17 17 {}}
 
-# The patch exchanges A_F and B_T at the domino AND2, so the pair (1, 1) gives
-# the false rail in each of the four rounds.
-test block-2.2 {muller4 with two AND2 nets exchanged fails its testbench} -body {
+# The patch exchanges A_F and B_T at the AND2 that holds the carry out, so
+# each of the four triples with a carry gives the false rail in both rounds,
+# at A_IN and again while the operands are null.
+test block-2.2 {muller4 with two nets of the carry hold exchanged fails its testbench} -body {
     patched muller4_swap
-} -result {17 17 {and and and and}}
+} -result [list 17 17 [lrepeat 8 carry carry_held]]
 
-# The patch exchanges A_T and B_F at the domino XOR2, whose false rail then
-# never rises. The first checked token (0, 0) stalls stage 1, and the
+# The patch exchanges the carry-in rails at the 2-of-3 cells. Every handshake
+# completes, and 010, 011, 100 and 101 give the wrong carry in both rounds.
+test block-2.3 {muller4 with the carry-in rails exchanged fails its testbench} -body {
+    patched muller4_carry_swap
+} -result [list 17 17 [lrepeat 8 carry carry_held]]
+
+# The patch exchanges A_T and B_F at the first XOR2, whose false rail then
+# never rises. The first checked token (0, 0, 0) stalls stage 1, and the
 # testbench stops at that handshake with the discarded token received.
-test block-2.3 {muller4 with two XOR2 nets exchanged stalls its testbench} -body {
+test block-2.4 {muller4 with two XOR2 nets exchanged stalls its testbench} -body {
     patched muller4_xor_swap
 } -result {2 1 ack_rise}
 
-test block-2.4 {missing netlist} -body {
+test block-2.5 {missing netlist} -body {
     pipeline [file join $scratch absent.v]
 } -returnCodes error -match glob -result {*absent.v*}
 

@@ -1,14 +1,15 @@
-// Testbench that passes tokens through muller4 and checks the half adder's sum and AND at each acknowledge.
+// Testbench that passes tokens through muller4 and checks the full adder's sum and carry at each acknowledge.
 `timescale 1ns / 1ps
 
 module muller4_tb;
-  reg R_IN, A_OUT, A_T, A_F, B_T, B_F;
-  wire A_IN, R_OUT, Y_T, Y_F, S_T, S_F;
+  reg R_IN, A_OUT, A_T, A_F, B_T, B_F, C_T, C_F;
+  wire A_IN, R_OUT, S_T, S_F, CO_T, CO_F;
   integer failures, steps, quiet, token, received;
-  reg a, b;
+  reg a, b, c, sum, carry;
 
   muller4 dut (.R_IN(R_IN), .A_OUT(A_OUT), .A_T(A_T), .A_F(A_F), .B_T(B_T), .B_F(B_F),
-    .A_IN(A_IN), .R_OUT(R_OUT), .Y_T(Y_T), .Y_F(Y_F), .S_T(S_T), .S_F(S_F));
+    .C_T(C_T), .C_F(C_F), .A_IN(A_IN), .R_OUT(R_OUT), .S_T(S_T), .S_F(S_F),
+    .CO_T(CO_T), .CO_F(CO_F));
 
   // RECEIVER
   // The right side answers each request after 1 ns and counts the tokens.
@@ -51,27 +52,40 @@ module muller4_tb;
     end
   endtask
 
-  // One four-phase token from the left with operands a and b. The outputs
-  // are checked only when check is set.
-  task send (input a, input b, input check);
+  // One four-phase token from the left with operands a, b and carry in c.
+  // The operands return to null 2 ns before R_IN falls, while EN is still
+  // high, so the held carry out can be seen apart from the raw carry.
+  task send (input a, input b, input c, input check);
     begin
       token = token + 1;
+      sum = a ^ b ^ c;
+      carry = (a & b) | (a & c) | (b & c);
       A_T = a;
       A_F = !a;
       B_T = b;
       B_F = !b;
+      C_T = c;
+      C_F = !c;
       R_IN = 1'b1;
       wait_ack("ack_rise", 1'b1);
-      $display("token %0d a=%b b=%b Y_T=%b Y_F=%b S_T=%b S_F=%b%0s", token, a, b,
-        Y_T, Y_F, S_T, S_F, check ? "" : " discarded");
+      $display("token %0d a=%b b=%b c=%b S_T=%b S_F=%b CO_T=%b CO_F=%b%0s", token, a, b, c,
+        S_T, S_F, CO_T, CO_F, check ? "" : " discarded");
       if (check) begin
-        report("and", Y_T === (a & b) && Y_F === !(a & b));
-        report("xor", S_T === (a ^ b) && S_F === !(a ^ b));
+        report("sum", S_T === sum && S_F === !sum);
+        report("carry", CO_T === carry && CO_F === !carry);
       end
       A_T = 1'b0;
       A_F = 1'b0;
       B_T = 1'b0;
       B_F = 1'b0;
+      C_T = 1'b0;
+      C_F = 1'b0;
+      #2;
+      if (check) begin
+        report("raw_carry_null", dut.K_T === 1'b0 && dut.K_F === 1'b0);
+        report("carry_held", dut.C1 === 1'b1 && CO_T === carry && CO_F === !carry
+          && S_T === sum && S_F === !sum);
+      end
       R_IN = 1'b0;
       wait_ack("ack_fall", 1'b0);
     end
@@ -87,17 +101,24 @@ module muller4_tb;
     A_F = 1'b0;
     B_T = 1'b0;
     B_F = 1'b0;
+    C_T = 1'b0;
+    C_F = 1'b0;
 
     // POWER-UP STATE
     // The C-element and domino models hold x from time zero, and no input
     // sequence resolves C(0, x), so a power-up state is deposited instead.
-    // It is the one that draining cannot clear: EN high, the XOR's true rail
-    // evaluated and kept, Y null, so the join and A_IN stay low.
+    // It is one that draining cannot clear: EN high and the true rail of the
+    // first XOR2 evaluated and kept. X is joined by nothing, so every
+    // validity stays low, A_IN stays low and the drain ends with X held.
     $deposit(dut.C1, 1'b1);
-    $deposit(dut.S_T, 1'b1);
+    $deposit(dut.X_T, 1'b1);
+    $deposit(dut.X_F, 1'b0);
+    $deposit(dut.S_T, 1'b0);
     $deposit(dut.S_F, 1'b0);
-    $deposit(dut.Y_T, 1'b0);
-    $deposit(dut.Y_F, 1'b0);
+    $deposit(dut.K_T, 1'b0);
+    $deposit(dut.K_F, 1'b0);
+    $deposit(dut.CO_T, 1'b0);
+    $deposit(dut.CO_F, 1'b0);
     $deposit(dut.V, 1'b0);
     $deposit(dut.A_IN, 1'b0);
     $deposit(dut.C2, 1'b0);
@@ -117,20 +138,21 @@ module muller4_tb;
         quiet = 0;
     end
     report("drained", quiet == 20);
-    report("garbage_held", dut.C1 === 1'b1 && S_T === 1'b1 && S_F === 1'b0);
+    report("garbage_held", dut.C1 === 1'b1 && dut.X_T === 1'b1 && dut.X_F === 1'b0);
 
     // DISCARDED TOKEN
-    // Its null phase precharges both domino cells.
-    send(1'b1, 1'b1, 1'b0);
-    report("precharged", dut.C1 === 1'b0 && Y_T === 1'b0 && Y_F === 1'b0
-      && S_T === 1'b0 && S_F === 1'b0);
+    // Its null phase precharges every domino cell.
+    send(1'b0, 1'b0, 1'b0, 1'b0);
+    report("precharged", dut.C1 === 1'b0 && dut.X_T === 1'b0 && dut.X_F === 1'b0
+      && S_T === 1'b0 && S_F === 1'b0 && CO_T === 1'b0 && CO_F === 1'b0);
 
     // TOKENS
-    repeat (4) begin
-      {a, b} = 2'b00;
-      repeat (4) begin
-        send(a, b, 1'b1);
-        {a, b} = {a, b} + 2'b01;
+    // Every operand triple, twice
+    repeat (2) begin
+      {a, b, c} = 3'b000;
+      repeat (8) begin
+        send(a, b, c, 1'b1);
+        {a, b, c} = {a, b, c} + 3'b001;
       end
     end
 
