@@ -61,6 +61,9 @@ Makefile sets `PDK=ihp-sg13g2`. xschem needs `$HOME/.xschem`, which the Makefile
 | CEL2_MAJ_X1 | C-element as a majority gate with feedback | 8 | 19.35 |
 | DRAND2_DOM_X1 | dual-rail domino AND2, footed, full keeper on each rail | 21 | 50.80 |
 | DRXOR2_DOM_X1 | dual-rail domino XOR2 from the minterms, a foot on each branch, full keeper on each rail | 28 | 67.74 |
+| CEL3_SS_X1 | three-input C-element, semi-static, weak-inverter keeper | 7 | 16.93 |
+| TH23_SS_X1 | 2-of-3 threshold cell with hysteresis, semi-static, weak-inverter keeper | 10 | 24.19 |
+| TIEHL | HI = 1 and LO = 0, each through a device gated by a diode-held node | 4 | 9.68 |
 
 The areas are the `area_um2` figures of `signoff run signoff/birch.toml` on the cells as now
 drawn. Every cell is tapless except TAP, which a row needs at both ends and at most every 80
@@ -114,7 +117,7 @@ on each output and 60 ps input edges. Every deck runs ngspice on one thread.
   passes VDD/2, an output that does not hold after the inputs return to null with EN high, and
   one that is not back under 10 % of VDD 1 ns after EN falls. At the slow corner both cells still
   pass with a bound of 0.35 ns.
-- `char/hold.tcl` runs the same hold decks on the same netlists for the datasheets, and
+- `char/figures.tcl` runs the same hold decks on the same netlists for the datasheets, and
   `char/keeper.tcl` gives each rail's switching threshold and keeper ratios from DC operating
   points on a copy of the netlist with DT and DF as ports (`char/expose.tcl`).
 - `make droop-crosscheck` draws DRAND2_DOM_X1 with the drand2_keeper_cut patch applied to a copy of
@@ -243,6 +246,15 @@ run's 18 minutes.
   1 fF, the mean over the cell's runs of that edge.
 - CEL2_SS_X1 and CEL2_MAJ_X1 use a `statetable` with the internal node IQ, and every arc has a
   `when` on the other input. Their Verilog models are UDPs generated from that statetable.
+- CEL3_SS_X1 and TH23_SS_X1 use a three-input `statetable` in the same way, and each arc's `when`
+  names both other inputs. TH23_SS_X1 sets when two inputs are high, so each input has two rising
+  arcs (the other two at 10 and at 01) and one falling arc (both others low), and its statetable
+  holds Y wherever exactly one input is high. Both cells hold in fourteen and eleven leakage states
+  respectively, and each DC point also sets the inverted node X opposite Y, because the slow
+  corner settled one held state of CEL3_SS_X1 in the other solution when only Y was set.
+- TIEHL has no inputs. Liberty gives HI the function 1 and LO the function 0 with no timing, and
+  one leakage figure from a DC point. Its Verilog model assigns the two constants and has no
+  specify block.
 - DRAND2_DOM_X1 is configured for `signoff` with `precharge = "!EN"` and
   `legal = "!(A_T & A_F) & !(B_T & B_F)"`. Liberty gives Y_T = EN&A_T&B_T and Y_F = EN&(A_F|B_F)
   with rising arcs from the data inputs, rising (evaluate) and falling (precharge) arcs from EN,
@@ -275,29 +287,35 @@ at that load. CI fails when they differ by more than 10 %.
 
 ## Block
 
-`block/muller4/muller4.v` is a four-stage Muller pipeline whose first stage is a dual-rail domino
-half adder. C1 = C(R_IN, !C2) drives EN of both DRAND2_DOM_X1 (Y = A AND B) and DRXOR2_DOM_X1
-(S = A XOR B). One TH12_X1 gives the validity of Y and another that of S, and a CEL2_MAJ_X1 joins
-the two. CJ = C(C1, join) is both A_IN and the input of stage 2, so A_IN rises only when Y and S
-are both valid and falls only when both are null. Stages 2 to 4 are C-elements with an INV_X1 on
-each acknowledge. The netlist is written by hand and has fourteen instances.
+`block/muller4/muller4.v` is a four-stage Muller pipeline whose first stage is one bit of the
+dual-rail ripple-carry adder. C1 = C(R_IN, !C2) drives EN of the three domino cells. The first
+DRXOR2_DOM_X1 gives X = A XOR B and the second S = X XOR C, where C is the carry in. Two
+TH23_SS_X1 give the raw carry K, one from the true rails of A, B and C and one from the false
+rails. K returns to null with the operands, so DRAND2_DOM_X1 holds it as the carry out CO, with
+its other input held at the dual-rail constant true by TIEHL. Three TH12_X1 give the validities of
+S, K and CO, and CEL3_SS_X1 joins them. CJ = C(C1, join) is both A_IN and the input of stage 2,
+so A_IN rises only when S, K and CO are all valid and falls only when all three are null. K is
+joined because it is the only one that returns to null with the operands rather than with EN,
+and only its own validity tells the sender that it has. Stages 2 to 4 are C-elements with an
+INV_X1 on each acknowledge. The netlist is written by hand and has nineteen instances.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | R_IN | in | request from the left, raised with valid operands |
 | A_OUT | in | acknowledge from the right |
 | A_T, A_F, B_T, B_F | in | dual-rail operands, null between tokens |
+| C_T, C_F | in | dual-rail carry in, null between tokens |
 | A_IN | out | acknowledge to the left |
 | R_OUT | out | request to the right |
-| Y_T, Y_F | out | dual-rail AND of the operands, valid while A_IN is high |
-| S_T, S_F | out | dual-rail XOR of the operands, valid while A_IN is high |
+| S_T, S_F | out | dual-rail sum, valid while A_IN is high |
+| CO_T, CO_F | out | dual-rail carry out, valid while A_IN is high and held until EN falls |
 
 The block has no reset. It is started by draining it (R_IN held low, A_OUT answering R_OUT until
 A_IN and R_OUT stay low) and then passing one token whose results are discarded. The drain alone is
-not enough, because a power-up state with C1 high and one domino rail high (S_T, say) while Y is
-null leaves the join and CJ low, so the drain ends at once with EN high and S held wrong. The
+not enough, because a power-up state with C1 high and a rail of the first XOR2 high (X_T, say)
+leaves every validity and CJ low, so the drain ends at once with EN high and X held wrong. The
 discarded token always completes, because every validity rises once the operands arrive, and its
-null phase precharges both domino cells. From the second token on, the outputs are right.
+null phase precharges every domino cell. From the second token on, the outputs are right.
 
 `make block` runs `block/flow.tcl` in OpenROAD with `DESIGN=muller4`, then `block/merge.py` in
 KLayout, and leaves `muller4.odb`, `muller4.def`, the router's report `muller4.drc` and
@@ -335,16 +353,20 @@ cells as now drawn, the kit's KLayout DRC finds no violation, and LVS matches it
 
 `tests/cases/muller4_tb.v` runs the netlist in Icarus with the committed Verilog models. The
 C-element and domino models hold x from time zero, so the testbench deposits the power-up state
-that the drain cannot clear (C1 high, S_T evaluated and kept, Y null, every other C-element low).
-It drains the block, checks that A_IN and R_OUT stay low with EN still high, and passes the
-discarded token, after which every domino rail must be null. It then sends sixteen tokens, four
-rounds of the four operand pairs, and checks S against the XOR and Y against the AND of the
-operands at each rise of A_IN. Every wait is bounded by a count of 0.1 ns steps, and a handshake
-that does not complete ends the run with a failure. `tests/block.test` runs two patched copies of
-the netlist. `tests/faults/muller4_swap.patch` exchanges A_F and B_T at the domino AND2, and the
-testbench must then fail the pair (1, 1) in all four rounds. `tests/faults/muller4_xor_swap.patch`
-exchanges A_T and B_F at the domino XOR2, whose false rail then never rises, and the testbench must
-stop at the first checked token (0, 0) because A_IN never rises.
+that the drain cannot clear (C1 high, X_T evaluated and kept, every other rail null, every other
+C-element low). It drains the block, checks that A_IN and R_OUT stay low with EN and X_T still
+high, and passes the discarded token, after which every domino rail must be null. It then sends
+sixteen tokens, every operand triple twice, and checks S and CO against the full adder at each
+rise of A_IN. The operands return to null 2 ns before R_IN falls, while EN is still high, and the
+testbench then checks that K is null and that S and CO still hold. Every wait is bounded by a count
+of 0.1 ns steps, and a handshake that does not complete ends the run with a failure.
+`tests/block.test` runs three patched copies of the netlist from `tests/faults/`:
+
+| Patch | Change | The testbench must |
+|---|---|---|
+| muller4_swap | A_F and B_T exchanged at the AND2 that holds the carry out | fail the carry of 011, 101, 110 and 111 in both rounds, at A_IN and while held |
+| muller4_carry_swap | C_T and C_F exchanged at the two TH23_SS_X1 | fail the carry of 010, 011, 100 and 101 in both rounds |
+| muller4_xor_swap | A_T and B_F exchanged at the first XOR2, whose false rail then never rises | stop at the first checked token (0, 0, 0), because A_IN never rises |
 
 ## Faults
 

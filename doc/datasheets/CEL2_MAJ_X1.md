@@ -6,6 +6,8 @@ CEL2_MAJ_X1 is a two-input C-element (Muller's majority gate with feedback) with
 
 The cell is 3.84 x 5.04 um (8 sites of birch12t) with an area of 19.35 um2.
 
+In the kit's cells, the gate-level C-element `Y = A*B + A*Y + B*Y` of three NAND2 and one NAND3 (3 x sg13g2_nand2_1, sg13g2_nand3_1) takes 30.84 um2, so this cell takes 63 % of its area.
+
 Figures are given at the corners typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), and tables are read at input slew 0.1 ns and load 12 fF.
 
 ## Function

@@ -6,6 +6,8 @@ INV_X1 is an inverter with input A and output Y.
 
 The cell is 1.44 x 5.04 um (3 sites of birch12t) with an area of 7.26 um2.
 
+The kit's sg13g2_inv_1 takes 5.44 um2, so this cell takes 133 % of its area.
+
 Figures are given at the corners typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), and tables are read at input slew 0.1 ns and load 12 fF.
 
 ## Function

@@ -6,6 +6,8 @@ TH12_X1 is a 1-of-2 threshold cell (static OR2) with inputs A and B and output Y
 
 The cell is 2.40 x 5.04 um (5 sites of birch12t) with an area of 12.10 um2.
 
+The kit's sg13g2_or2_1 takes 9.07 um2, so this cell takes 133 % of its area.
+
 Figures are given at the corners typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), and tables are read at input slew 0.1 ns and load 12 fF.
 
 ## Function
