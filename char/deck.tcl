@@ -11,8 +11,12 @@ namespace eval deck {
 
     # Largest time step. Against 1 ps steps on the DRAND2_DOM_X1 A_T table,
     # 5 ps moved slews by at most 1.1 % and delays by 0.1 % at a third of the run
-    # time.
-    variable step 5p
+    # time. A delay table lets it grow with the load, whose output edges are
+    # slower: against a fixed 5 ps on one table each of INV_X1, CEL2_SS_X1,
+    # TH23_SS_X1 and DRXOR2_DOM_X1, 40 ps per pF moved delays by at most 0.1 %
+    # (0.7 ps) and slews by 0.01 %, and cut the run time by a fifth.
+    variable step 5e-12
+    variable step_per_pf 40e-12
 
     # A domino cell starts precharged, with every input low.
     proc levels {cell start set} {
@@ -105,6 +109,7 @@ namespace eval deck {
         variable ::cells::loads
         variable t0
         variable step
+        variable step_per_pf
         variable settle_ns
         variable settle_ns_per_pf
         set vdd [cells::corner $corner vdd]
@@ -136,8 +141,12 @@ namespace eval deck {
             "let tw = start * 1e-9" \
             "let tq = (start - 0.5) * 1e-9" \
             "let tl = tstop - 0.2e-9" \
+            "let maxstep = \$c * $step_per_pf" \
+            "if maxstep lt $step" \
+            "let maxstep = $step" \
+            "end" \
             "reset" \
-            "tran 1p \$&tstop 0 $step" \
+            "tran 1p \$&tstop 0 \$&maxstep" \
             "meas tran d trig v($p) val=$half $edge=1 td=\$&tq\
                 targ v($output) val=$half $out=1 td=\$&tq" \
             "meas tran tr trig v($output) val=$from $out=1 td=\$&tq\

@@ -52,6 +52,23 @@ namespace eval char {
         return $jobs
     }
 
+    # Longest runs first, so that no long table is left for one core at the
+    # end: the domino cells' tables and hidden edges (their falling arcs wait
+    # for a set phase), then the others, and the DC points of the states last.
+    # lsort keeps the list order within a weight.
+    proc weight {job} {
+        lassign $job corner cell name
+        if {$name eq "states"} {
+            return 0
+        }
+        expr {[cells::get $cell precharge] ne "" ? 2 : 1}
+    }
+
+    proc order {jobs} {
+        set weighted [lmap job $jobs {list [weight $job] $job}]
+        lmap entry [lsort -integer -decreasing -index 0 $weighted] {lindex $entry 1}
+    }
+
     proc folder {corner cell name} {
         variable build
         file join $build $corner $cell $name
@@ -188,7 +205,7 @@ namespace eval char {
         set workers [pool::cores]
 
         set start [clock seconds]
-        set jobs [jobs $cells]
+        set jobs [order [jobs $cells]]
         pool $jobs $workers
         puts "char: [llength $jobs] ngspice runs on $workers cores in\
             [expr {[clock seconds] - $start}] s"
