@@ -10,12 +10,16 @@ requirements, the whole plan and ``signoff help``, and worked cases through the 
 12 come from that second reading, and row 13 was raised later by a user of the library. Before the
 domino benches, the naive study and the adder's bit slice were built, a third reviewer read the
 plan and the project and ran short ngspice probes on the extracted DRAND2_DOM_X1. Rows 14 to 17
-come from that reading.
+come from that reading. Rows 18 to 21 come from a fourth reading, of the 4-bit adder and its match
+bench, and rows 22 to 24 from a fifth, of the stacked keeper and the domino keeper through the
+foot. None of the parts that those seven rows cover is built yet.
 
 We keep each finding here with the fix now in the plan and the test or run that covers it. The
 project has the cell template, the schematics and layouts of INV_X1, TAP, FILL1, TH12_X1,
-CEL2_SS_X1, CEL2_MAJ_X1, DRAND2_DOM_X1 and DRXOR2_DOM_X1, their characterisation with Liberty at
-both corners, Verilog models and datasheets, the routed block muller4 with its half adder, the
+CEL2_SS_X1, CEL2_MAJ_X1, DRAND2_DOM_X1, DRXOR2_DOM_X1, CEL3_SS_X1, TH23_SS_X1 and TIEHL, their
+characterisation with Liberty at both corners, Verilog models and datasheets, the routed block
+muller4 whose first stage is one bit of the adder, the flip benches of the three semi-static
+cells, the
 sizing loop of CEL2_SS_X1 with its handshake and flip benches, the hold and cycle benches of both
 domino cells with their keeper-cut faults and the droop cross-check, the environment-delay benches
 of both library C-elements, the naive C-element of kit cells with its configuration, delay study
@@ -141,18 +145,18 @@ the pending list.
      - Medium
      - TH12_X1 gives the validity V of Y_T and Y_F, and CJ = C(C1, V) becomes A_IN and the input
        of stage 2, so the operands are withdrawn only after Y is valid.
-     - ``muller4_tb`` in ``tests/block.test``, which samples Y and S at each rise of A_IN for
+     - ``muller4_tb`` in ``tests/block.test``, which samples S and CO at each rise of A_IN for
        sixteen tokens after the discarded one and passes on the committed netlist, and the routed
-       check of muller4, which passes DRC and LVS with both TH12_X1 in the block. No analog run of
-       the extracted block checks the withdrawal race itself yet.
+       check of muller4, which passes DRC and LVS with the three TH12_X1 of the bit slice in the
+       block. No analog run of the extracted block checks the withdrawal race itself yet.
    * - 11
      - The landing that adds a later row cell puts it in ``[library].cells``, but muller4 has no
        instance of it, so ``routed`` fails ``uses/CELL`` on every landing until adder4 is routed.
      - High
      - Every issue that adds a row cell with devices also adds a wired instance of it to muller4
        until adder4 replaces it.
-     - The routed check on every landing. It passes ``uses/`` for all eight row cells today,
-       DRXOR2_DOM_X1, FILL1 and TAP included.
+     - The routed check on every landing. It passes ``uses/`` for all eleven row cells today,
+       CEL3_SS_X1, TH23_SS_X1, TIEHL, FILL1 and TAP included.
    * - 12
      - The pipeline had no defined start. The C-element UDPs start at x, so C1 = C(0, x) stays x in
        Icarus and no token passes. In silicon, a power-up state of (1, 0, 0, 0) sends a token that
@@ -216,9 +220,11 @@ the pending list.
      - Medium
      - The block starts with a drain and then one token whose results are discarded. That token
        always completes and its null phase precharges every domino cell.
-     - ``muller4_tb``, which deposits that power-up state, sees the drain end with EN high and
-       S_T held, passes the discarded token (which gives S_T = S_F = 1 as predicted), checks
-       that every domino rail is null after it, and checks S and Y for the next sixteen tokens.
+     - ``muller4_tb``, which deposits the same kind of state in the bit slice (C1 = 1 and the
+       first XOR's X_T held with every validity low), sees the drain end with EN high and X_T
+       held, passes the discarded token (which gives S_T = S_F = 1, because X_T and X_F are then
+       both high), checks that every domino rail is null after it, and checks S and CO for the
+       next sixteen tokens.
    * - 17
      - The environment-delay search failed cells that hold at its low end, which voids
        cel2_ss_env and cel2_maj_env (both hold at d = 0 by design) and naive_slow_env.
@@ -231,3 +237,51 @@ the pending list.
        passed at all three corners. ``tests/env.test`` checks each end: a naive low end that holds
        and a high end that fails are errors, and a library cell that holds at d = 0 reports
        ``holds_all = 1`` with no bisection.
+   * - 18
+     - drxor2_swap only moves the A_T and B_F labels. Merged over the old route, the adder's GDS
+       is unchanged, LVS passes and the match reads no mismatch, so the fault entry fails every
+       run.
+     - High
+     - The adder4 fault builds the block again, whose .odb depends on the cells' LEFs, so it is
+       placed and routed anew and its false rails never evaluate.
+     - Not built yet (``plan:block:adder4``).
+   * - 19
+     - The match bench did not fit the CI budget at a 2 ps largest step, with three corners and a
+       fault rerun at every corner.
+     - Medium
+     - A 10 ps largest step checked by a 2 ps rerun of two pairs, each corner's pairs in two
+       parallel halves, and faults on a typical-only row of the same figure.
+     - Not built yet (``plan:block:adder4``).
+   * - 20
+     - adder4.v and adder4.spice come from one description, so a zero flag built on the sums
+       instead of the inverted sums passes LVS and the Icarus-against-ngspice match.
+     - Medium
+     - Every window-2 sample is also compared with A + B + CI, and DONE and ACK_N with the window
+       table.
+     - Not built yet (``plan:block:adder4``).
+   * - 21
+     - The sample count was wrong and unchecked, so a lost sample could read as a match.
+     - Low
+     - The bench fails unless it reads exactly 896 samples from Icarus and from ngspice at each
+       corner.
+     - Not built yet (``plan:block:adder4``).
+   * - 22
+     - The stacked CEL2_SS_X1 does not fit six sites, so the loop rejects every stacked point and
+       returns the old start.
+     - High
+     - Seven sites at least, and the loop's area bound is the stacked start's own area.
+     - Not built yet (``plan:circuit:cel2_stacked_keeper``).
+   * - 23
+     - The loop could not size a new form from the old start, because it patches its one
+       template.
+     - Medium
+     - The old start stays the first evaluation, drawn by a copy of its layout script, and the
+       search starts from a committed stacked start.
+     - Not built yet (``plan:circuit:cel2_stacked_keeper``).
+   * - 24
+     - Both keeper faults escape on the stacked form, whose patches no longer apply and whose
+       margin stays above 150 mV at their widths.
+     - Medium
+     - Both patches widen all three keeper devices on each side (0.60 um for keeper_margin, 0.90
+       um for keeper_widened).
+     - Not built yet (``plan:circuit:cel2_stacked_keeper``).

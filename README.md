@@ -94,6 +94,41 @@ because GNU nproc honours OMP_NUM_THREADS, which the pool sets to 1 for ngspice.
 now counts the cores without it, and the loop took 84 s in the CI run of commit fa5777c. `signoff` measured the same 35.38 fJ on the committed cell and a flip margin of
 290.8 mV at the slow corner.
 
+## Three-input cells and the tie cell
+
+CEL3_SS_X1 and TH23_SS_X1 follow CEL2_SS_X1 and are sized by hand, with the keeper at
+CEL2_SS_X1's 0.15/0.40 um. The falling side sets the flip margin, because the three series PMOS
+must pull X up against the keeper NMOS, so the PMOS width sets the margin. The NMOS width hardly
+moves it and sets the rising delay. On the schematic at ss, CEL3_SS_X1 kept 201 mV with PMOS of
+1.02 um and 247 mV with 1.26 um, and its NMOS of 0.42 um gave balanced rising and falling delays.
+TH23_SS_X1 takes the same widths and its three NMOS stacks (AB, BC and CA), each of 0.42 um.
+
+| Cell | PMOS stack (um) | NMOS stack (um) | Output inverter P/N (um) |
+|---|---|---|---|
+| CEL3_SS_X1 | 3 x 1.26 | 3 x 0.42 | 0.94 / 0.56 |
+| TH23_SS_X1 | 3 x 1.26 | 6 x 0.42 | 0.94 / 0.56 |
+
+The benches `cel3_flip` and `th23_flip` use the cel2_flip method. TH23_SS_X1 rises from A and B
+with C low, its weakest set, and falls from all three. Each has a binding row of our own at 150 mV
+at both corners, and a fault that widens both keeper devices to 0.30 um must fail it.
+
+| Cell | Corner | Rise level (mV) | Fall level (mV) | `margin_mv` | Keeper fault (mV) |
+|---|---|---|---|---|---|
+| CEL3_SS_X1 | typ_1p20V_25C | 818.6 | 264.6 | 264.6 | 67.7 |
+| CEL3_SS_X1 | slow_1p08V_125C | 765.2 | 246.3 | 246.3 | 92.8 |
+| TH23_SS_X1 | typ_1p20V_25C | 763.8 | 263.7 | 263.7 | 67.4 |
+| TH23_SS_X1 | slow_1p08V_125C | 719.0 | 244.2 | 244.2 | 91.8 |
+
+TIEHL drives HI through a PMOS whose gate a diode-connected NMOS holds low, and LO through an NMOS
+whose gate a diode-connected PMOS holds high. In a probe on the extracted cell, every start with
+the outputs at the wrong rails came back within 1 ns, and the DC leakage from VDD was 26.6 pA at
+tt and 8.3 pA at ss, the same 31.9 pW and 9.0 pW that the characteriser's DC point gives.
+
+Each datasheet gives the cell's boundary area against the nearest form of kit cells, read from the
+kit's LEF, and the stretch rows cel3_area and th23_area bound the drawn bounding box by the same
+forms (`Y = A*B*C + Y*(A + B + C)` of NAND3, OR3 and two NAND2 for CEL3_SS_X1, and
+`Y = A*B + B*C + A*C + Y*(A + B + C)` of four NAND2, OR3 and NAND4 for TH23_SS_X1).
+
 ## Domino benches
 
 `signoff` runs two benches on each domino cell at both corners, on the extracted netlist with 5 fF
@@ -249,9 +284,10 @@ run's 18 minutes.
 - CEL3_SS_X1 and TH23_SS_X1 use a three-input `statetable` in the same way, and each arc's `when`
   names both other inputs. TH23_SS_X1 sets when two inputs are high, so each input has two rising
   arcs (the other two at 10 and at 01) and one falling arc (both others low), and its statetable
-  holds Y wherever exactly one input is high. Both cells hold in fourteen and eleven leakage states
-  respectively, and each DC point also sets the inverted node X opposite Y, because the slow
-  corner settled one held state of CEL3_SS_X1 in the other solution when only Y was set.
+  holds Y wherever exactly one input is high. Liberty gives fourteen leakage states for
+  CEL3_SS_X1 and eleven for TH23_SS_X1. Each of their DC points also sets the inverted node X
+  opposite Y, because the slow corner settled one held state of CEL3_SS_X1 in the other
+  solution when only Y was set.
 - TIEHL has no inputs. Liberty gives HI the function 1 and LO the function 0 with no timing, and
   one leakage figure from a DC point. Its Verilog model assigns the two constants and has no
   specify block.
@@ -271,8 +307,14 @@ run's 18 minutes.
   checks.
 - A falling domino edge follows an evaluation in the set phase of its run, so the measured edge
   starts 25 ns per pF of load later, time enough for the output to settle.
-- Transients take steps of at most 5 ps. Against 1 ps steps on one DRAND2_DOM_X1 table this moved
-  slews by at most 1.1 % and delays by 0.1 %, and it cut the run time to a third.
+- Transients take steps of at most 5 ps, or 40 ps per pF of load where that is more, because the
+  output edges into the larger loads are slower. Against 1 ps steps on one DRAND2_DOM_X1 table,
+  5 ps moved slews by at most 1.1 % and delays by 0.1 % at a third of the run time. Against a
+  fixed 5 ps on one table each of INV_X1, CEL2_SS_X1, TH23_SS_X1 and DRXOR2_DOM_X1, the step that
+  grows with the load moved delays by at most 0.1 % (0.7 ps) and slews by 0.01 %, and cut the run
+  time by a fifth.
+- The pool starts the longest runs first (the domino cells' tables and hidden edges) and the
+  leakage points last, so that no long table is left for one core at the end.
 - Verilog specify delays and the datasheet tables are read at the stated point, slew 0.1 ns and
   load 12 fF, of the typical Liberty. Where several conditions give one edge, the slower is taken.
 
@@ -336,20 +378,20 @@ stripes 9.60 um apart. `merge.py` fills the cells from the kit's one library GDS
 cells that the block uses. The port labels that KLayout writes from the DEF (A, B, Y on Metal2 and
 VDD, VSS on Metal4, as text) are those that `signoff` matches.
 
-In the CI run of commit 57bcccc on two cores, `make block` gave these figures:
+In the CI run of commit 1626435 on two cores, `make block` gave these figures:
 
 | Figure | Value |
 |---|---|
-| Die | 37.44 x 35.28 um |
-| Core | 29.76 x 25.20 um, five rows of 62 sites |
-| Utilisation | 37.1 % (278.21 um2 of the fourteen cells, taps and fillers left out) |
-| TAP, FILL1 | 10, 175 |
-| Wire length | 205 um on Metal2, 108 um on Metal3, none on Metal1 and Metal4 |
+| Die | 44.16 x 40.32 um |
+| Core | 36.48 x 30.24 um, six rows of 76 sites |
+| Utilisation | 37.5 % (413.68 um2 of the nineteen cells, taps and fillers left out) |
+| TAP, FILL1 | 12, 261 |
+| Wire length | 300 um on Metal2, 190 um on Metal3, none on Metal1 and Metal4 |
 | Router violations | 0 |
-| Flow time | 5.0 s of routing, under 0.1 s for the other steps; 7 s for the block stage |
+| Flow time | 23 s of routing, under 0.1 s for the other steps; 30 s for the block stage |
 
-The routed check of the same run passes on the merged GDS: the block uses all eight row
-cells as now drawn, the kit's KLayout DRC finds no violation, and LVS matches its 123 devices.
+The routed check of the same run passes on the merged GDS: the block uses all eleven row cells as
+now drawn, the kit's KLayout DRC finds no violation, and LVS matches its 179 devices.
 
 `tests/cases/muller4_tb.v` runs the netlist in Icarus with the committed Verilog models. The
 C-element and domino models hold x from time zero, so the testbench deposits the power-up state
@@ -382,6 +424,8 @@ that must fail.
 | drxor2_swap | DRXOR2_DOM_X1 with A_T and B_F exchanged in the schematic and the layout's pins; the true rail keeps its function, the false rail never evaluates | logic |
 | drand2_keeper_cut | DRAND2_DOM_X1 with the keeper NMOS's drain cut from DT in the layout only | the drand2_hold row |
 | drxor2_keeper_cut | DRXOR2_DOM_X1 with the keeper NMOS's drain cut from DT in the layout only | the drxor2_hold row |
+| cel3_keeper_margin | CEL3_SS_X1 with both keepers 0.30 um wide | the cel3_flip_margin row |
+| th23_keeper_margin | TH23_SS_X1 with both keepers 0.30 um wide | the th23_flip_margin row |
 
 ## Layout
 
