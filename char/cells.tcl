@@ -162,21 +162,10 @@ namespace eval cells {
             {when "!A&B&!C&Y" start {A 1 B 1 C 1} set {A 0 C 0}}
             {when "!A&!B&C&Y" start {A 1 B 1 C 1} set {A 0 B 0}}
         }
-        hidden {
-            {pin A edge rise when "!B&!C&!Y" start {A 0 B 0 C 0} set {}}
-            {pin A edge fall when "!B&!C&!Y" start {A 0 B 0 C 0} set {A 1}}
-            {pin A edge rise when "B&C&Y" start {A 1 B 1 C 1} set {A 0}}
-            {pin A edge fall when "B&C&Y" start {A 1 B 1 C 1} set {}}
-            {pin B edge rise when "!A&!C&!Y" start {A 0 B 0 C 0} set {}}
-            {pin B edge fall when "!A&!C&!Y" start {A 0 B 0 C 0} set {B 1}}
-            {pin B edge rise when "A&C&Y" start {A 1 B 1 C 1} set {B 0}}
-            {pin B edge fall when "A&C&Y" start {A 1 B 1 C 1} set {}}
-            {pin C edge rise when "!A&!B&!Y" start {A 0 B 0 C 0} set {}}
-            {pin C edge fall when "!A&!B&!Y" start {A 0 B 0 C 0} set {C 1}}
-            {pin C edge rise when "A&B&Y" start {A 1 B 1 C 1} set {C 0}}
-            {pin C edge fall when "A&B&Y" start {A 1 B 1 C 1} set {}}
-        }
     }
+
+    # Both three-input cells leave Y where it is on the same input edges.
+    dict set threshold23 hidden [dict get $celement3 hidden]
 
     variable cells [dict create \
         INV_X1 {

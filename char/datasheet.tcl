@@ -724,13 +724,11 @@ namespace eval datasheet {
 
     # HOLD
     # The hold bench's figures by corner, from the characteriser's own runs
-    # FLIP MARGIN
-    proc flips {name} {
-        variable flips
-        set relative [file join $flips $name.dict]
+    # Our own bench figures by corner, each a number of at least zero
+    proc measured {relative keys} {
         set data [results $relative]
         foreach corner [dict keys $::cells::corners] {
-            foreach key {rise_mv fall_mv margin_mv} {
+            foreach key $keys {
                 if {![dict exists $data $corner $key]} {
                     error "datasheet: $relative has no $key at $corner"
                 }
@@ -743,9 +741,11 @@ namespace eval datasheet {
         return $data
     }
 
+    # FLIP MARGIN
     proc flip {name} {
         variable descriptions
-        set data [flips $name]
+        variable flips
+        set data [measured [file join $flips $name.dict] {rise_mv fall_mv margin_mv}]
         lassign [dict get $descriptions $name flip] rising falling
         set rows [lmap corner [dict keys $::cells::corners] {
             set figures [dict get $data $corner]
@@ -761,26 +761,10 @@ namespace eval datasheet {
             {*}[grid {Corner "Rise level (mV)" "Fall level (mV)" "Margin (mV)"} $rows]
     }
 
-    proc holds {name} {
-        variable holds
-        set relative [file join $holds $name.dict]
-        set data [results $relative]
-        foreach corner [dict keys $::cells::corners] {
-            foreach key {droop_idle_mv droop_eval_mv droop_release_mv droop_mv kick_mv} {
-                if {![dict exists $data $corner $key]} {
-                    error "datasheet: $relative has no $key at $corner"
-                }
-                set value [dict get $data $corner $key]
-                if {![string is double -strict $value] || $value != $value || $value < 0} {
-                    error "datasheet: $relative gives $key at $corner as '$value'"
-                }
-            }
-        }
-        return $data
-    }
-
     proc hold {name} {
-        set data [holds $name]
+        variable holds
+        set data [measured [file join $holds $name.dict] \
+            {droop_idle_mv droop_eval_mv droop_release_mv droop_mv kick_mv}]
         lassign [clock $name] clock evaluate
         set high [expr {$evaluate ? "high" : "low"}]
         set rows [lmap corner [dict keys $::cells::corners] {
