@@ -71,8 +71,9 @@ namespace eval deck {
                 ".nodeset v($o)={yset_$o*vdd}"
         }
 
-        # A three-input semi-static cell has two DC solutions wherever it holds,
-        # and a node set on Y alone let the slow corner settle in the other one.
+        # A semi-static cell has two DC solutions wherever it holds. With a node
+        # set on Y alone, one held state of CEL3_SS_X1 settled in the other at
+        # the slow corner, so a cell that names its inverted node sets it too.
         set inverse [cells::get $cell inverse]
         if {$inverse ne ""} {
             set o [string tolower [cells::outputs $cell]]
