@@ -13,10 +13,10 @@ namespace eval deck {
     # 5 ps moved slews by at most 1.1 % and delays by 0.1 % at a third of the run
     # time. A delay table lets it grow with the load, whose output edges are
     # slower: against a fixed 5 ps on one table each of INV_X1, CEL2_SS_X1,
-    # TH23_SS_X1 and DRXOR2_DOM_X1, 40 ps per pF moved delays by at most 0.1 %
-    # (0.7 ps) and slews by 0.01 %, and cut the run time by a fifth.
+    # TH23_SS_X1 and DRXOR2_DOM_X1, 80 ps per pF moved delays by at most 0.2 %
+    # (1.8 ps) and slews by 0.02 %, and cut the run time by about a quarter.
     variable step 5e-12
-    variable step_per_pf 40e-12
+    variable step_per_pf 80e-12
 
     # A domino cell starts precharged, with every input low.
     proc levels {cell start set} {

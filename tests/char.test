@@ -39,7 +39,7 @@ test char-2.1 {a delay table's largest step grows with the load from a floor} -b
     set arc [lindex [cells::get INV_X1 arcs] 0]
     set lines [deck::arc arc0 INV_X1 typ_1p20V_25C $arc]
     lrange $lines [lsearch $lines {let maxstep*}] [lsearch $lines {tran *}]
-} -result {{let maxstep = $c * 40e-12} {if maxstep lt 5e-12} {let maxstep = 5e-12} end reset {tran 1p $&tstop 0 $&maxstep}}
+} -result {{let maxstep = $c * 80e-12} {if maxstep lt 5e-12} {let maxstep = 5e-12} end reset {tran 1p $&tstop 0 $&maxstep}}
 
 test char-2.2 {hidden edges keep the floor, at the smallest load} -body {
     set entry [lindex [cells::get CEL3_SS_X1 hidden] 0]

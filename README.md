@@ -309,12 +309,13 @@ first, the same processes took 1208 s and the stage 1331 s (CI run of commit 162
   checks.
 - A falling domino edge follows an evaluation in the set phase of its run, so the measured edge
   starts 25 ns per pF of load later, time enough for the output to settle.
-- Transients take steps of at most 5 ps, or 40 ps per pF of load where that is more, because the
+- Transients take steps of at most 5 ps, or 80 ps per pF of load where that is more, because the
   output edges into the larger loads are slower. Against 1 ps steps on one DRAND2_DOM_X1 table,
   5 ps moved slews by at most 1.1 % and delays by 0.1 % at a third of the run time. Against a
   fixed 5 ps on one table each of INV_X1, CEL2_SS_X1, TH23_SS_X1 and DRXOR2_DOM_X1, the step that
-  grows with the load moved delays by at most 0.1 % (0.7 ps) and slews by 0.01 %, and cut the run
-  time by a fifth.
+  grows with the load moved delays by at most 0.2 % (1.8 ps) and slews by 0.02 %, and cut the run
+  time by about a quarter. Internal energies at 0.15 and 0.3 pF moved by up to 9 %, inside
+  the factor of 1.35 that `signoff` allows them.
 - The pool starts the longest runs first (the domino cells' tables and hidden edges) and the
   leakage points last, so that no long table is left for one core at the end.
 - Verilog specify delays and the datasheet tables are read at the stated point, slew 0.1 ns and
