@@ -264,11 +264,11 @@ The characteriser in `char/` runs ngspice 45 on `build/extracted/CELL.spice`, th
 `signoff extract` writes and `signoff` itself simulates, with the kit's `.spiceinit` and
 `cornerMOSlv.lib`. One ngspice process with one thread runs a whole delay table in a control loop
 with `alterparam` and `reset`, and the processes share the machine's cores. The two corners take
-142 processes, which ran in 974 s on two cores in the CI run of commit 5cf2464. The
-characterisation stage, with the keeper, hold and flip runs of the datasheets, took 1098 s of
-that run's 31 minutes. Before the largest step grew with the load and the longest runs went
-first, the same processes took 1208 s and the stage 1331 s (CI run of commit 1626435), over its
-20-minute budget.
+142 processes. With a fixed 5 ps step they took 1208 s on two cores and the characterisation
+stage 1331 s (CI run of commit 1626435), over its 20-minute budget. With the step growing by
+40 ps per pF and the longest runs first, the stage took 1098 s and 1227 s in the CI runs of
+commits 5cf2464 and 295222e, still at the budget in the second, so the step now grows by 80 ps
+per pF.
 
 - Corners: `typ_1p20V_25C` (tt, 1.2 V, 25 C) and `slow_1p08V_125C` (ss, 1.08 V, 125 C).
 - Tables are 7 x 7 over input slew (0.02 to 2.5 ns, 20 % to 80 %, a straight ramp) and load (1 to
