@@ -120,9 +120,12 @@ at both corners, and a fault that widens both keeper devices to 0.30 um must fai
 | TH23_SS_X1 | slow_1p08V_125C | 719.0 | 244.2 | 244.2 | 91.8 |
 
 TIEHL drives HI through a PMOS whose gate a diode-connected NMOS holds low, and LO through an NMOS
-whose gate a diode-connected PMOS holds high. In a probe on the extracted cell, every start with
-the outputs at the wrong rails came back within 1 ns, and the DC leakage from VDD was 26.6 pA at
-tt and 8.3 pA at ss, the same 31.9 pW and 9.0 pW that the characteriser's DC point gives.
+whose gate a diode-connected PMOS holds high. Its leakage at the characteriser's DC point is
+31.9 pW at typ and 9.0 pW at slow (26.6 pA and 8.3 pA from VDD; CI run of 704c988). The library
+gives no recovery time for a start with HI and LO at the wrong rails. In such a start the
+diode-connected device pulls the output device's gate toward its rail ever more slowly as it nears
+a threshold, so the output device drives weakly and the recovery time grows with the load on HI
+and LO. A start-up sequence that ties a heavy net to TIEHL must allow for that with its own load.
 
 Each datasheet gives the cell's boundary area against the nearest form of kit cells, read from the
 kit's LEF, and the stretch rows cel3_area and th23_area bound the drawn bounding box by the same
@@ -352,8 +355,8 @@ INV_X1 on each acknowledge. The netlist is written by hand and has nineteen inst
 | C_T, C_F | in | dual-rail carry in, null between tokens |
 | A_IN | out | acknowledge to the left |
 | R_OUT | out | request to the right |
-| S_T, S_F | out | dual-rail sum, valid while A_IN is high |
-| CO_T, CO_F | out | dual-rail carry out, valid while A_IN is high and held until EN falls |
+| S_T, S_F | out | dual-rail sum, valid from A_IN's rise until R_IN falls, and null again before A_IN falls |
+| CO_T, CO_F | out | dual-rail carry out, valid from A_IN's rise until R_IN falls (held while the operands return to null), and null again before A_IN falls |
 
 The block has no reset. It is started by draining it (R_IN held low, A_OUT answering R_OUT until
 A_IN and R_OUT stay low) and then passing one token whose results are discarded. The drain alone is
@@ -403,8 +406,9 @@ C-element low). It drains the block, checks that A_IN and R_OUT stay low with EN
 high, and passes the discarded token, after which every domino rail must be null. It then sends
 sixteen tokens, every operand triple twice, and checks S and CO against the full adder at each
 rise of A_IN. The operands return to null 2 ns before R_IN falls, while EN is still high, and the
-testbench then checks that K is null and that S and CO still hold. Every wait is bounded by a count
-of 0.1 ns steps, and a handshake that does not complete ends the run with a failure.
+testbench then checks that K is null and that S and CO still hold. It does not read S or CO after
+R_IN falls. Every wait is bounded by a count of 0.1 ns steps, and a handshake that does not
+complete ends the run with a failure.
 `tests/block.test` runs three patched copies of the netlist from `tests/faults/`:
 
 | Patch | Change | The testbench must |
